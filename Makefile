@@ -1,0 +1,39 @@
+# Phoslice: layout primitives for IHP SG13G2 and the column readout slice built from them.
+#   make               every GDS, netlist and view
+#   make test          the project's tests
+#   make check-layout  own layout checks (dummy ring, guard-ring closure) on the built GDS
+#   make signoff       the sign-off run; only its last line SIGNOFF PASS means signed off
+PY ?= python3
+BUILD ?= build
+SOURCES := $(shell find phoslice templates -name '*.py' -o -name '*.j2')
+
+.PHONY: all gds netlists views test check-layout signoff mc-full datasheet model-docs clean
+
+all: gds netlists views
+
+$(BUILD)/cells.stamp: $(SOURCES)
+	$(PY) -m phoslice.build --build $(BUILD)
+	@touch $@
+
+gds netlists: $(BUILD)/cells.stamp
+
+views:
+	@echo "views: the xschem symbol, LEF and Verilog model are not built yet (signoff/pending, unbuilt:view:*)"
+
+test:
+	$(PY) -m pytest -q
+
+check-layout: gds
+	$(PY) -m phoslice.checks.layout --build $(BUILD)
+
+signoff: all
+	signoff run signoff/slice.toml
+
+model-docs:
+	$(PY) -m phoslice.model.report
+
+mc-full datasheet:
+	@echo "$@ is not built yet (signoff/pending, unbuilt:make:mc_full, unbuilt:view:datasheet)"; exit 1
+
+clean:
+	rm -rf $(BUILD)
