@@ -1,0 +1,61 @@
+Second review of the plan
+=========================
+
+Cases found by reading the plan and the specification, with what the project did with
+each. The review table of the first round is docs/review.md. A case that held for the
+plan stays here, with the run that showed it or the reason it has no run yet; the part
+that will carry its fix names it in signoff/pending.
+
+1. Series-switch charge has no budget and no place in the linearity bench
+   --------------------------------------------------------------------------
+   Case: Sp7 moves a gate charge of the order of the 5.7 fC that one LSB is on the
+   whole array at bcs; its release at the end of a step lands on the sections it joins,
+   which the linearity equation (bottom-plate terms only) does not see.
+   State: not built yet. The series switches are part of capdac, which is not built;
+   the rule goes with it: a charge budget for each Sp at each step, dummy half-size
+   switches on Sp4..Sp7, and each step's offset from a transient of the extracted slice
+   added to the behavioural loop. Pending: slice:spec:lin_yield, unbuilt:cell:capdac.
+   Hand estimate only (no run): W 8 um, L 0.13 um, Cox about 8 fF/um2 and an overdrive
+   of 0.6 V give about 5 fC of channel charge, the order that the case names.
+
+2. In power-down the pixel follower lifts COL above VDD
+   -----------------------------------------------------
+   Case: with the sink off, a follower set for COL = 1.0 V at 10 uA lifts COL towards
+   1.3 V; an off PMOS of a transmission gate on COL then sees a forward source-well
+   voltage, and the powerdown deck as planned drives COL from a fixed source.
+   State: not built yet. The powerdown deck must drive COL from the pixel follower at
+   its highest level, and the sampling switch must stay off with COL above VDD (no PMOS
+   whose source is COL, or a well that follows COL). Pending: slice:spec:i_pd.
+
+3. Comparator offset from mismatch is in no bench
+   -----------------------------------------------
+   Case: an input pair small enough for the 2.3 fF input bar has an offset sigma of
+   several mV, about 2 LSB, which carry_codes (1 LSB) sees but no bench runs, since the
+   convert deck runs without mismatch and the endpoint fit of the linearity bench
+   removes an offset.
+   State: not built yet. The comparator needs an offset trim or auto-zero that holds
+   1 LSB, and the convert deck's carry codes run on fixed-seed samples with comparator
+   mismatch too. Pending: slice:spec:carry_codes, unbuilt:cell:comparator. The pair's
+   offset sigma from 20 fixed-seed samples is measured with the diffpair primitive
+   (docs/primitives.md).
+
+4. The reset at DONE drives floating top plates below VSS
+   -------------------------------------------------------
+   Case: after B7 of code 255 every group is at VREF and the joined top plates float at
+   VCM; taking every group to VSS before the top plates are tied to VCM moves them by
+   about -VREF.
+   Run: bench case_reset (benches/case_reset.sp) on the extracted capacitor array, all
+   30 groups stepped from 1.0 V to 0 V with the eight top plates joined and held at
+   0.3 V only through 1 GOhm. ``signoff sim signoff/slice.toml case_reset --corner tt``:
+   the top plates go from 0.292 V to -0.666 V; at ff_cold to -0.662 V. The case holds.
+   State: still open, listed. The FSM and drivers must close the VCM switches before
+   the bottom plates go to VSS and keep them closed until sampling ends; the convert
+   deck's extreme-voltage window runs to the next sampling. Pending: unbuilt:fsm:sar.
+
+5. Conversion time only at mid-code inputs; the time-out has no value
+   -------------------------------------------------------------------
+   Case: an input on a major-carry transition meets up to seven near-metastable
+   decisions, each lasting to the time-out, which the plan never sets.
+   State: not built yet. The FSM's decision time-out must keep sampling plus 14 phases
+   that each end in a time-out within 1000 ns, and the convert deck gets an input on a
+   major-carry transition for t_conv. Pending: slice:spec:t_conv, unbuilt:fsm:sar.
