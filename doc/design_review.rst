@@ -15,8 +15,8 @@ that will carry its fix names it in signoff/pending.
    the rule goes with it: a charge budget for each Sp at each step, dummy half-size
    switches on Sp4..Sp7, and each step's offset from a transient of the extracted slice
    added to the behavioural loop. Pending: slice:spec:lin_yield, unbuilt:cell:capdac.
-   Hand estimate only (no run): W 8 um, L 0.13 um, Cox about 8 fF/um2 and an overdrive
-   of 0.6 V give about 5 fC of channel charge, the order that the case names.
+   No run of the case yet: the switch primitive's charge injection is measured in
+   docs/primitives.md, and the figure there is the first input to the budget.
 
 2. In power-down the pixel follower lifts COL above VDD
    -----------------------------------------------------

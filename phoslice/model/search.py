@@ -25,10 +25,12 @@ H = 2p + cL + cR.
 - B1 and binary Bx: section x joins; b_(x-1) = d; cL = 0, cR = 1.
 - Rx: section x joins; b_(x-1) = d_B(x-1); cL = cR = d_B(x-1); at the left irregular
   node cL = cR = 1, at the right one cL = cR = 0 (Fig. 8a).
-- Bx after Rx: cL = 0, cR = 1 and p = (H_Rx - 2 + 2 d_Rx) / 2, so that
-  H_Bx = H_Rx + (-1)^(d_Rx+1) (Fig. 8b). p is unchanged unless the
-  decisions so far disagree (d_B(x-1) = d_Rx): then p moves by one, the correction
-  that "changes the control signals of the capacitor sections".
+- Bx after Rx: cL = 0, cR = 1 and p = H_Rx / 2 - 1 + d_Rx, so that
+  H_Bx = H_Rx + (-1)^(d_Rx+1) (Fig. 8b). With c the drive of C-1L and C-1R at Rx
+  (equal there), p is unchanged when d_Rx differs from c; it drops by one when both
+  are 0 and rises by one when both are 1: the correction that "changes the control
+  signals of the capacitor sections". A step of p by one may switch several lines
+  (a borrow or a carry through b_(x-1) .. b_0).
 
 A comparator is any callable comparator(vin, node) -> bool array (True: decision 1,
 VIN above the node). node is a Node (step, D, H, p, cL, cR, lines(), drive()).
@@ -388,6 +390,14 @@ def code_bits(code: int, n: int) -> str:
 
 # ---------------------------------------------------------------- descriptions
 
+def _unchanged(x: int) -> str:
+    if x <= 1:
+        return ""
+    if x == 2:
+        return "; b_0 unchanged"
+    return f"; b_0 .. b_{x - 2} unchanged"
+
+
 def control_plan(n: int, r: int) -> list[dict]:
     """Per-step description of the capacitor control, for the FSM and the DAC driver
     logic: which sections are joined, which section joins, and the rule for C-1L, C-1R
@@ -402,15 +412,15 @@ def control_plan(n: int, r: int) -> list[dict]:
             rule_c = ("C-1L = C-1R = d_B{0}; both VREF if every earlier decision is 0 "
                       "(left irregular node), both VSS if every earlier decision is 1 "
                       "(right irregular node)").format(x - 1)
-            rule_p = f"b_{x - 1} = d_B{x - 1}; b_0 .. b_{x - 2} unchanged"
+            rule_p = f"b_{x - 1} = d_B{x - 1}" + _unchanged(x)
         elif st.after == "R":
             rule_c = "C-1L VSS, C-1R VREF"
-            rule_p = (f"p := (H_R{x} - 1 + 2 d_R{x} - 1) / 2 (H_B{x} = H_R{x} + (-1)^(d+1)); "
-                      f"unchanged unless d_B{x - 1} = d_R{x}: p - 1 when both are 0, "
-                      f"p + 1 when both are 1")
+            rule_p = (f"p := H_R{x}/2 - 1 + d_R{x}: unchanged when d_R{x} differs from the "
+                      f"C-1L/C-1R drive at R{x}; p - 1 when both are 0, p + 1 when both "
+                      f"are 1 (a borrow or carry may switch several lines)")
         else:
             rule_c = "C-1L VSS, C-1R VREF"
-            rule_p = f"b_{x - 1} = d_B{x - 1}; b_0 .. b_{x - 2} unchanged"
+            rule_p = f"b_{x - 1} = d_B{x - 1}" + _unchanged(x)
         out.append(dict(step=st.name, index=st.index, kind=st.kind, x=x, D=st.D,
                         joins=st.joins, joined=list(range(0, x + 1)),
                         at_vin=list(range(x + 1, n)), c_rule=rule_c, line_rule=rule_p,
@@ -429,3 +439,43 @@ def drive_trace(rec: Record, k: int, unjoined: str = "vin") -> list[dict]:
                         d=int(rec.decisions[k, s]), irregular=int(rec.irregular[k, s]),
                         drive={names[g]: arr.DRIVE_NAMES[int(dr[g])] for g in range(len(names))}))
     return out
+
+
+def tree_nodes(n: int, r: int) -> list[dict]:
+    """Every node of every step, by walking every decision sequence. One dict a step:
+    step, D, nodes (sorted numerators), irregular (numerators of irregular nodes),
+    children {H: (H after d=0, H after d=1)} (children of the last step: None)."""
+    steps = plan(n, r)
+    P = all_paths(len(steps))
+    rec = convert(n, r, np.zeros(len(P)), sequence(P))
+    out = []
+    for s, st in enumerate(steps):
+        H = rec.H[:, s]
+        nodes = sorted(set(int(h) for h in H))
+        irr = sorted(set(int(h) for h in H[rec.irregular[:, s] != 0]))
+        children = {}
+        if s + 1 < len(steps):
+            for h in nodes:
+                sel = H == h
+                kids = []
+                for d in (0, 1):
+                    k = set(int(v) for v in rec.H[sel & (rec.decisions[:, s] == d), s + 1])
+                    if len(k) != 1:
+                        raise AssertionError(f"{st.name} node {h}, d={d}: children {k}")
+                    kids.append(k.pop())
+                children[h] = tuple(kids)
+        out.append(dict(step=st.name, D=st.D, nodes=nodes, irregular=irr,
+                        children=children or None))
+    return out
+
+
+def subtree_leaves(n: int, r: int, step: str, H: int) -> tuple[int, int]:
+    """(lowest, highest) numerator of the last step reachable from node H of step."""
+    steps = plan(n, r)
+    s = [st.name for st in steps].index(step)
+    P = all_paths(len(steps))
+    rec = convert(n, r, np.zeros(len(P)), sequence(P))
+    sel = rec.H[:, s] == H
+    if not sel.any():
+        raise ValueError(f"no node {H} at {step}")
+    return int(rec.H[sel, -1].min()), int(rec.H[sel, -1].max())
