@@ -65,3 +65,8 @@ TOP0..TOP2 carry the least wiring. Their wiring beyond the units' own (2.0, 1.9 
 switches, and the wiring's effect on the weights is what the linearity command will
 measure on the extracted slice. Not run yet: the linearity command, so no figure here
 says how much of the redundancy this wiring uses.
+
+Second opinion on the netcap figure, at one point: bench topcap (benches/topcap.sp,
+`signoff sim signoff/slice.toml topcap --corner tt`) drives TOP0 of the extracted array
+with every other net at 0 V and reads 15.329 fF; two device units (2 x 6.32 fF, hand
+value) plus netcap's 2.689 fF on TOP0 give 15.329 fF.
