@@ -18,7 +18,6 @@ from __future__ import annotations
 
 import numpy as np
 
-from . import array as arr
 from . import energy, linearity, search
 
 

@@ -111,13 +111,17 @@ def splitting(n: int, vin=None):
 
 def js_array(n: int, r: int, unjoined: str = "lines", vin=None, caps=None, reset=None):
     """JS (r = 0) or redundant (r > 0) array, ideal comparator unless caps are given
-    (then the comparator sees those caps by charge conservation)."""
+    (then the comparator sees those caps by charge conservation). reset: append the
+    transition of every bottom plate to VSS after the last comparison (default: with the
+    slice's drive); it draws nothing from VREF."""
     vin = code_centres(n) if vin is None else np.asarray(vin)
     c = arr.unit_counts(n) if caps is None else np.asarray(caps, dtype=float)
     cmp = search.ideal() if caps is None else search.weighted(*arr.weights_from_caps(n, c))
     rec = search.convert(n, r, vin, cmp)
     trans = [(rec.node(s).drive(unjoined), st.x) for s, st in enumerate(rec.steps)]
-    if reset if reset is not None else unjoined == "vin":
+    if reset is None:
+        reset = unjoined == "vin"
+    if reset:
         trans.append((np.zeros_like(trans[-1][0]), n - 1))
     return simulate(c, arr.section_of(n), n, trans, vin)
 
