@@ -25,6 +25,7 @@ test:
 
 check-layout: gds
 	$(PY) -m phoslice.checks.layout --build $(BUILD)
+	$(PY) -m phoslice.checks.rings --build $(BUILD)
 
 signoff: all
 	signoff run signoff/slice.toml

@@ -9,16 +9,19 @@ import sys
 from pathlib import Path
 
 from phoslice.layout import magic, spice
-from phoslice.primitives import mim_array
+from phoslice.primitives import diffpair, guardring, mim_array, mirror, tgate
 
 
 def cells():
     """Each cell: name -> (layout Cell factory, template, schematic parameters)."""
     arr = mim_array.CapdacArray(n=8)
-    return {
+    table = {
         "mim_unit": (lambda: mim_array.mim_unit(), "mim_unit", mim_array.mim_unit_spice()),
         "capdac_array": (lambda: arr.cell(), "capdac_array", arr.spice_params()),
     }
+    for mod in (mirror, diffpair, tgate, guardring):
+        table.update(mod.cells())
+    return table
 
 
 def main(argv=None) -> int:

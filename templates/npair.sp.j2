@@ -1,0 +1,1 @@
+{% include "comp_pair.sp.j2" %}

@@ -1,0 +1,1 @@
+{% include "nsw_sp7.sp.j2" %}

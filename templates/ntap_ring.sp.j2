@@ -1,0 +1,1 @@
+{% include "ptap_ring.sp.j2" %}
