@@ -27,15 +27,14 @@ ss_cold (IBIAS rose to 3.8 V in the schematic run), and was dropped.
 ## Runs
 
 All figures below come from extracted netlists (Magic, parasitics "c") through
-`signoff sim`, on the development configuration of this work, whose corners are the
-specification's and whose cells and decks are the ones listed here:
+`signoff sim`, on the corners of the specification:
 
-    signoff sim CONFIG BENCH --corner tt,ss_cold,ff_hot [--samples 20]
+    signoff sim signoff/slice.toml BENCH --corner tt,ss_cold,ff_hot [--samples 20]
 
-with CONFIG the development configuration; once signoff/slice.toml lists these cells
-and benches, the same command on signoff/slice.toml reproduces them. The decks are
-benches/prim_switch.sp, prim_swcap.sp, prim_mirror.sp and prim_pair.sp. Monte Carlo
-uses signoff's fixed seeds, 20 samples.
+The figures were first made on a development configuration with the same cells,
+decks and corners; prim_switch at ss_cold was run again on signoff/slice.toml and gave
+the same figures. The decks are benches/prim_switch.sp, prim_swcap.sp, prim_mirror.sp
+and prim_pair.sp. Monte Carlo uses signoff's fixed seeds, 20 samples.
 
 ## Switches
 
