@@ -23,9 +23,15 @@ that will carry its fix names it in signoff/pending.
    Case: with the sink off, a follower set for COL = 1.0 V at 10 uA lifts COL towards
    1.3 V; an off PMOS of a transmission gate on COL then sees a forward source-well
    voltage, and the powerdown deck as planned drives COL from a fixed source.
-   State: not built yet. The powerdown deck must drive COL from the pixel follower at
-   its highest level, and the sampling switch must stay off with COL above VDD (no PMOS
-   whose source is COL, or a well that follows COL). Pending: slice:spec:i_pd.
+   Run: bench prim_switch on the extracted transmission gate tgate_sample (16 um NMOS,
+   20 um PMOS, the width that 8 kOhm at ss_cold needs), switch off, A at vdd + 0.3 V,
+   B at 0 V: 90 nA into A at ss_cold, 9.7 uA at tt, 92 uA at ff_hot
+   (``signoff sim signoff/slice.toml prim_switch --corner ss_cold``; docs/primitives.md).
+   At ss_cold the one switch nearly takes the whole 100 nA. The case holds.
+   State: still open, listed. The powerdown deck must drive COL from the pixel follower
+   at its highest level, and the sampling switch must stay off with COL above VDD: a
+   bootstrapped NMOS with no PMOS junction on COL, not built yet. Pending:
+   slice:spec:i_pd.
 
 3. Comparator offset from mismatch is in no bench
    -----------------------------------------------
@@ -33,11 +39,14 @@ that will carry its fix names it in signoff/pending.
    several mV, about 2 LSB, which carry_codes (1 LSB) sees but no bench runs, since the
    convert deck runs without mismatch and the endpoint fit of the linearity bench
    removes an offset.
-   State: not built yet. The comparator needs an offset trim or auto-zero that holds
-   1 LSB, and the convert deck's carry codes run on fixed-seed samples with comparator
-   mismatch too. Pending: slice:spec:carry_codes, unbuilt:cell:comparator. The pair's
-   offset sigma from 20 fixed-seed samples is measured with the diffpair primitive
-   (docs/primitives.md).
+   Run: bench prim_pair on the extracted PMOS pair comp_pair (0.5 x 0.13 um, two
+   fingers a side; input capacitance 1.79 fF at tt, 1.80 fF at ff_hot), 20 fixed-seed
+   samples: offset sigma 9.08 mV at tt, 8.53 mV at ss_cold, 11.4 mV at ff_hot, that is
+   2.3 to 2.9 LSB (``signoff sim signoff/slice.toml prim_pair --corner tt --samples 20``;
+   docs/primitives.md). The case holds.
+   State: still open, listed. The comparator needs an offset trim or auto-zero that
+   holds 1 LSB, and the convert deck's carry codes run on fixed-seed samples with
+   comparator mismatch too. Pending: slice:spec:carry_codes, unbuilt:cell:comparator.
 
 4. The reset at DONE drives floating top plates below VSS
    -------------------------------------------------------
