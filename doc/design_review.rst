@@ -15,8 +15,13 @@ that will carry its fix names it in signoff/pending.
    the rule goes with it: a charge budget for each Sp at each step, dummy half-size
    switches on Sp4..Sp7, and each step's offset from a transient of the extracted slice
    added to the behavioural loop. Pending: slice:spec:lin_yield, unbuilt:cell:capdac.
-   No run of the case yet: the switch primitive's charge injection is measured in
-   docs/primitives.md, and the figure there is the first input to the budget.
+   Run: bench prim_switch on the extracted NMOS switch nsw_sp7 (1.0 x 0.13 um, two
+   fingers: 1.62 kOhm at 0.3 V at ss_cold against the 7 kOhm budget, so the 8 um of the
+   plan is not needed), gate edge of 50 ps onto a 0.1 pF hold at 0.3 V: -1.35 fC at tt,
+   -1.54 fC at ff_hot (``signoff sim signoff/slice.toml prim_switch --corner ff_hot``;
+   docs/primitives.md), about 0.27 LSB of the whole array at bcs on one side. Smaller
+   than the case's 10 to 16 fC, which assumed 8 um, but not zero, and still absent from
+   the linearity loop. The case holds as a missing budget item.
 
 2. In power-down the pixel follower lifts COL above VDD
    -----------------------------------------------------
