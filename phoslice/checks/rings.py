@@ -24,6 +24,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from phoslice.checks.layout import LayoutError, read_top
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -34,29 +36,15 @@ PITCH = 1.0          # um: the longest run of a ring without a contact
 THIN = 0.25          # a piece whose mean width is under THIN x its smaller side is thin
 
 
-class RingError(Exception):
+class RingError(LayoutError):
     """The GDS could not be read or holds no cell to check."""
 
 
 def _read(gds: Path, cell: str | None):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RingError(f"{gds}: no such GDS")
-    ly = db.Layout()
     try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise RingError(f"{gds}: unreadable GDS: {e}") from e
-    if cell is None:
-        tops = ly.top_cells()
-        if len(tops) != 1:
-            raise RingError(f"{gds}: {len(tops)} top cells; name one")
-        top = tops[0]
-    else:
-        top = ly.cell(cell)
-        if top is None:
-            raise RingError(f"{gds}: no cell {cell}")
-    return ly, top
+        return read_top(gds, cell)
+    except LayoutError as e:
+        raise RingError(str(e)) from e
 
 
 def _region(ly, top, lp) -> db.Region:
