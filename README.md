@@ -44,9 +44,9 @@ model's plots, all from PyPI. No named package was missing.
 ## Layout of the repository
 
     phoslice/layout      Magic Tcl writer and runner, SPICE rendering, the kit's rule values
-    phoslice/primitives  mim_array (MIM unit, JS capacitor array), further primitives
+    phoslice/primitives  mim_array (MIM unit, JS capacitor array), mirror, diffpair, tgate, guardring
     phoslice/model       behavioural model of the reference's redundant JS search
-    phoslice/checks      own layout checks (dummy ring)
+    phoslice/checks      own layout checks (dummy ring, guard-ring closure)
     phoslice/bench       own measurement commands (net wiring capacitance)
     templates/           Jinja2 SPICE templates of every cell
     benches/             ngspice decks in signoff's form
