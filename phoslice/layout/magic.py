@@ -78,6 +78,7 @@ class Cell:
     lines: list[str] = field(default_factory=list)
     subcells: list["Cell"] = field(default_factory=list)
     ports: list[str] = field(default_factory=list)
+    pins: list[tuple[str, str, "Rect"]] = field(default_factory=list)   # (text, layer, rect)
 
     def paint(self, layer: str, rect: Rect) -> None:
         self.lines.append(f"{rect.tcl()}; paint {layer}")
@@ -102,11 +103,19 @@ class Cell:
     def label(self, text: str, layer: str, rect: Rect, port: bool = True) -> None:
         """A label on metal, and a port of the cell when port is set."""
         self.lines.append(f"{rect.tcl()}; label {text} c {layer}")
+        self.pins.append((text, layer, rect))
         if port:
             if text not in self.ports:
                 self.ports.append(text)
             index = self.ports.index(text) + 1
             self.lines.append(f"select area label; port make {index}; select clear")
+
+    def pin(self, text: str) -> tuple[str, Rect]:
+        """Layer and rect of the first label with this text."""
+        for name, layer, rect in self.pins:
+            if name == text:
+                return layer, rect
+        raise KeyError(f"{self.name} has no label {text}")
 
     def script(self) -> str:
         """The Magic Tcl that draws this cell, its subcells first."""
