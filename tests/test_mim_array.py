@@ -50,15 +50,14 @@ def test_every_position_once_and_only_the_channel_empty(n):
     assert len(set(active)) == len(active) and len(set(dummies)) == len(dummies)
     assert not set(active) & set(dummies)
 
-    channel = {(col, row) for col in range(1, array.grid_cols - 1)
-               for row in range(array.lower_flank + 1, array.upper_flank)}
+    channel = {(col, row) for col in range(array.grid_cols) for row in array.channel}
     grid = {(col, row) for col in range(array.grid_cols) for row in range(array.grid_rows)}
     assert set(active) | set(dummies) == grid - channel
 
 
 def test_five_columns_and_the_height_of_the_plan():
     array = CapdacArray(n=8)
-    assert array.grid_cols == 5 and array.grid_rows == 91
+    assert array.grid_cols == 5 and array.grid_rows == 2 * 43 + 4 + mim_array.CHANNEL_ROWS
     assert array.width == pytest.approx(16.96)
 
 

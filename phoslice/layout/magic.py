@@ -94,9 +94,7 @@ class Cell:
         """Place a subcell with its origin at (x, y)."""
         if subcell not in self.subcells:
             self.subcells.append(subcell)
-        corner_x, corner_y = x + subcell.ll[0], y + subcell.ll[1]
-        self.lines.append(f"box values {um(corner_x)} {um(corner_y)} {um(corner_x)} {um(corner_y)}")
-        self.lines.append(f"getcell {subcell.name}")
+        self.lines.append(f"getcell {subcell.name} child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
         self.lines.append("select clear")
 

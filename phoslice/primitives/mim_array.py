@@ -27,9 +27,17 @@ M2_PITCH  = 0.44                            # Metal2 group-track pitch (Mn.a + M
 STUB_Y    = (0.30, 1.10, 1.90)              # Metal3 stub centre per active column, unit-local
 COLUMNS   = 3                               # active columns
 TV1_M5    = 0.62                            # Metal5 landing of a TopVia1 (0.42 + 2 x 0.10)
-LINK      = 0.30                            # Metal5 link width in the channel
 TRACKS    = 7                               # Metal2 group tracks under one active column
 RING_TRACKS = (5, 5)                        # tracks under the left and right ring columns
+CHANNEL_ROWS = 9                            # channel height in unit rows, for the switches
+DROP_W    = 0.24                            # Metal4 width of the top-plate trunks
+BUNDLE_X  = -1.55                           # first group track of the bundle in the channel
+LEVEL_P   = 0.50                            # pitch of the bundle's jog levels
+WINDOW_X  = 4.95                            # the channel is free on Metal2 and Metal3 right of this
+
+# Metal4 trunk x of each top plate in the channel, right of the bundle
+TRUNK_X   = {"TOP0": 10.80, "TOP2": 11.92, "TOP5": 12.48, "TOP3": 13.04, "TOP1": 13.60,
+             "TOP4": 14.16, "TOP7": 15.80, "TOP6": 16.48}
 
 
 # ---- Unit --------------------------------------------------------------------
@@ -125,7 +133,7 @@ class CapdacArray:
     """The redundant JS array for n bits (4 <= n <= 8), with its floor plan."""
 
     n: int = 8
-    channel_rows: int = 1
+    channel_rows: int = CHANNEL_ROWS
 
     def __post_init__(self):
         if not 4 <= self.n <= 8:
@@ -242,7 +250,13 @@ class CapdacArray:
     def ring(self) -> list[tuple[int, int]]:
         last_row, last_col = self.grid_rows - 1, self.grid_cols - 1
         return [(col, row) for row in range(self.grid_rows) for col in range(self.grid_cols)
-                if col in (0, last_col) or row in (0, last_row)]
+                if (col in (0, last_col) and row not in self.channel)
+                or row in (0, last_row)]
+
+    @property
+    def channel(self) -> range:
+        """Grid rows of the channel, which hold no unit."""
+        return range(self.lower_flank + 1, self.upper_flank)
 
     @property
     def dummies(self) -> list[tuple[int, int]]:
@@ -334,8 +348,8 @@ class CapdacArray:
     def cell(self, name: str = "capdac_array", unit: Cell | None = None) -> Cell:
         unit = unit or mim_unit()
         turned = mim_unit("mim_unit_turned", turned=True)
-        cell = Cell(name)
         y_bottom = TAB_Y0 - 1.0                  # Metal2 tracks end below the ring
+        cell = Cell(name, ll=(-1.75, y_bottom))
 
         # dummy ring, flanks and spares
         for k, (column, row) in enumerate(self.dummies):
@@ -368,10 +382,10 @@ class CapdacArray:
             cell.paint("via2", centred(track_x, stub_y, 0.2, 0.2))
             cell.paint("metal2", centred(track_x, stub_y, 0.2, 0.3))
 
-        # group tracks
+        # group tracks, bundled at the left across the channel
         for net, _, _ in group_names(self.n):
+            self._track(cell, net, y_bottom)
             track_x = self.track_x(net)
-            cell.paint("metal2", Rect(track_x - 0.1, y_bottom, track_x + 0.1, self.track_top(net)))
             cell.label(net, "metal2",
                        Rect(track_x - 0.1, y_bottom, track_x + 0.1, y_bottom + 0.2))
 
@@ -454,66 +468,156 @@ class CapdacArray:
             self._bridge(cell, column, row, vertical=True)
             self._bridge(cell, column, row, vertical=False)
 
+    # ---- Channel -------------------------------------------------------------
+    #
+    # The group tracks cross the channel packed at its left, half of them on Metal2
+    # and half on Metal3 above them, so the rest of the channel is free for the slice's
+    # switches. Each track leaves its column at a level of its own: the Metal2 half
+    # jogs on Metal1, the Metal3 half on Metal3, the leftmost track lowest, which keeps
+    # every jog clear of the tracks already in the bundle.
+    #
+    # Every top plate comes down to a Metal4 trunk right of the bundle. TOP0 to TOP2
+    # leave the flanks on TopMetal1 and drop at the channel's edges; TOP3 to TOP7 drop
+    # from their TopMetal2 lanes in one row. Metal5 jogs at heights of their own carry
+    # each drop to its trunk, and the halves of TOP1 and TOP2 join on their trunks.
+
+    @property
+    def channel_edges(self) -> tuple[float, float]:
+        """Top of the lower flank plates and bottom of the upper flank plates."""
+        return self.lower_flank * PITCH_Y + PLATE, self.upper_flank * PITCH_Y
+
+    @cached_property
+    def bundle(self) -> dict[str, tuple[float, str, int]]:
+        """Group -> (x in the channel, Metal2 or Metal3, jog level)."""
+        nets = sorted((group[0] for group in group_names(self.n)), key=self.track_x)
+        return {net: (BUNDLE_X + 0.44 * (k // 2), "metal2" if k % 2 == 0 else "metal3", k // 2)
+                for k, net in enumerate(nets)}
+
+    @property
+    def levels(self) -> int:
+        return max(level for _, _, level in self.bundle.values()) + 1
+
+    def level_y(self, level: int, upper: bool) -> float:
+        lower, top = self.channel_edges
+        return top - 0.3 - LEVEL_P * level if upper else lower + 0.3 + LEVEL_P * level
+
+    @property
+    def switch_zone(self) -> tuple[float, float]:
+        """Heights between which the slice's switches may lie."""
+        return (self.level_y(self.levels - 1, False) + 0.6,
+                self.level_y(self.levels - 1, True) - 0.6)
+
+    @property
+    def drop_y(self) -> float:
+        """TopVia2 centre of the lane drops."""
+        return self.channel_edges[1] - 4.40
+
+    def _track(self, cell: Cell, net: str, y_bottom: float) -> None:
+        """A group's Metal2 track, through the bundle in the channel."""
+        x_old = self.track_x(net)
+        x_new, layer, level = self.bundle[net]
+        y_in, y_out = self.level_y(level, False), self.level_y(level, True)
+        cell.paint("metal2", Rect(x_old - 0.1, y_bottom, x_old + 0.1, y_in + 0.15))
+        cell.paint("metal2", Rect(x_old - 0.1, y_out - 0.15, x_old + 0.1, self.track_top(net)))
+        for y in (y_in, y_out):
+            if layer == "metal2":
+                cell.paint("metal1", Rect(x_new - 0.17, y - 0.12, x_old + 0.17, y + 0.12))
+                for x in (x_new, x_old):
+                    cell.paint("via1", centred(x, y, 0.2, 0.2))
+            else:
+                cell.paint("metal3", Rect(x_new - 0.1, y - 0.1, x_old + 0.15, y + 0.1))
+                cell.paint("via2", centred(x_old, y, 0.2, 0.2))
+        cell.paint(layer, Rect(x_new - 0.1, y_in - 0.15, x_new + 0.1, y_out + 0.15))
+
+    def channel_pads(self) -> dict[str, tuple[float, float]]:
+        """Top plate -> centre of the top of its Metal4 trunk in the channel."""
+        lower, upper = self.channel_edges
+        pads = {"TOP0": upper - 2.9, "TOP1": upper - 2.3, "TOP2": upper - 1.6,
+                "TOP5": self.drop_y - 1.6, "TOP6": self.drop_y - 1.6,
+                "TOP3": self.drop_y - 2.3, "TOP4": self.drop_y - 2.9, "TOP7": self.drop_y - 3.5}
+        return {net: (TRUNK_X[net], y) for net, y in pads.items()}
+
+    def _stack(self, cell: Cell, x_via: float, y_via: float, x_pad: float, y_pad: float) -> None:
+        """TopVia1 at (x_via, y_via), Metal5 down to y_pad and across to a Via4 at x_pad."""
+        half = TV1_M5 / 2
+        cell.paint("via5", centred(x_via, y_via, TV1_M5, TV1_M5))     # Magic's contact area
+        cell.paint("metal5", Rect(x_via - half, min(y_via, y_pad) - 0.15,
+                                  x_via + half, max(y_via, y_pad) + half))
+        cell.paint("metal5", Rect(min(x_via, x_pad) - 0.15, y_pad - 0.15,
+                                  max(x_via, x_pad) + 0.15, y_pad + 0.15))
+        cell.paint("via4", centred(x_pad, y_pad, 0.2, 0.2))
+        cell.paint("metal4", centred(x_pad, y_pad, DROP_W, 0.65))   # M4.d
+
     def _channel(self, cell: Cell) -> None:
-        """Top plates into the channel on TopMetal1; TOP2 crosses TOP1 on Metal5."""
-        upper_y = self.upper_flank * PITCH_Y           # bottom of the upper flank plates
-        lower_y = self.lower_flank * PITCH_Y + PLATE   # top of the lower flank plates
-        via_upper = upper_y - 1.0
-        via_lower = lower_y + 0.6
-        y_cross = (via_upper + via_lower) / 2
+        lower, upper = self.channel_edges
         x1, x2, x3 = self.col_x(1), self.col_x(2), self.col_x(3)
+        via_upper, via_lower = upper - 1.0, lower + 0.6
+        pads = self.channel_pads()
 
-        # TOP0 and TOP2 down from the upper flank, TOP2 up from the lower flank
-        for x, bottom in ((x1, via_upper - 0.21), (x3, via_upper - 0.21 - 0.42)):
-            cell.paint("metal6", Rect(x - TM1_HALF, bottom, x + TM1_HALF,
+        # TOP0, TOP1, TOP2 down from the upper flank
+        for net, x in (("TOP0", x1), ("TOP1", x2), ("TOP2", x3)):
+            cell.paint("metal6", Rect(x - TM1_HALF, via_upper - 0.63, x + TM1_HALF,
                                       self.row_y(self.upper_flank)))
-        cell.paint("metal6", Rect(x1 - TM1_HALF, self.row_y(self.lower_flank), x1 + TM1_HALF,
-                                  via_lower + 0.21 + 0.42))
+            self._stack(cell, x, via_upper, *pads[net])
+            cell.label(net, "metal6", centred(x, via_upper + 0.6, 0.4, 0.4))
 
-        # TOP1 straight across on TopMetal1
-        cell.paint("metal6", Rect(x2 - TM1_HALF, self.row_y(self.lower_flank), x2 + TM1_HALF,
-                                  self.row_y(self.upper_flank)))
+        # TOP2 and TOP1 up from the lower flank
+        bottoms = {"TOP2": lower + 2.1, "TOP1": lower + 1.3}
+        for net, x in (("TOP2", x1), ("TOP1", x2)):
+            cell.paint("metal6", Rect(x - TM1_HALF, self.row_y(self.lower_flank),
+                                      x + TM1_HALF, via_lower + 0.63))
+            self._stack(cell, x, via_lower, TRUNK_X[net], bottoms[net])
 
-        # TOP2: TopVia1 at each end and a Metal5 link under TOP1
-        for x, y in ((x3, via_upper), (x1, via_lower)):
-            cell.paint("via5", centred(x, y, TV1_M5, TV1_M5))     # Magic's contact area
-        cell.paint("metal5", Rect(x3 - LINK / 2, y_cross - LINK / 2, x3 + LINK / 2, via_upper))
-        cell.paint("metal5", Rect(x1 - LINK / 2, y_cross - LINK / 2, x3 + LINK / 2,
-                                  y_cross + LINK / 2))
-        cell.paint("metal5", Rect(x1 - LINK / 2, via_lower, x1 + LINK / 2, y_cross + LINK / 2))
+        # lane drops: TopVia2 onto a TopMetal1 pad, TopVia1 below it
+        for section in self.bands:
+            net = f"TOP{section}"
+            lane = self.lane_x(section)
+            x_via = lane - 0.32 if lane == x2 else lane
+            cell.paint("via6", centred(lane, self.drop_y, 1.9, 1.9))   # Magic's contact area
+            cell.paint("metal6", Rect(lane - 0.95, self.drop_y - 1.55,
+                                      lane + 0.95, self.drop_y + 0.95))
+            self._stack(cell, x_via, self.drop_y - 0.92, *pads[net])
 
-        cell.label("TOP0", "metal6", centred(x1, via_upper, 0.4, 0.4))
-        cell.label("TOP1", "metal6", centred(x2, y_cross, 0.4, 0.4))
-        cell.label("TOP2", "metal6", centred(x3, via_upper + 0.5, 0.4, 0.4))
+        # the halves of TOP1 and TOP2 join on their trunks
+        half = DROP_W / 2
+        for net in ("TOP1", "TOP2"):
+            x = TRUNK_X[net]
+            cell.paint("metal4", Rect(x - half, bottoms[net], x + half, pads[net][1]))
 
     def _ring_ties(self, cell: Cell) -> None:
-        """Dummy top plates tied by TopMetal1, bottom plates by Metal5, both to VSS."""
+        """Dummy top plates tied by TopMetal1, bottom plates by Metal5, both to VSS.
+
+        The ring stops at the channel, so each half has its own TopVia1 and VSS label;
+        the cell above joins the halves."""
         last_row, last_col = self.grid_rows - 1, self.grid_cols - 1
         left_x, right_x = PLATE / 2, last_col * PITCH_X + PLATE / 2
         bottom_y, top_y = PLATE / 2, last_row * PITCH_Y + PLATE / 2
+        lower_y, upper_y = self.row_y(self.lower_flank), self.row_y(self.upper_flank)
 
         # TopMetal1 ring over the dummy top-plate contacts
         for x in (left_x, right_x):
-            cell.paint("metal6", Rect(x - TM1_HALF, bottom_y - TM1_HALF,
-                                      x + TM1_HALF, top_y + TM1_HALF))
+            for y0, y1 in ((bottom_y, lower_y), (upper_y, top_y)):
+                cell.paint("metal6", Rect(x - TM1_HALF, y0 - TM1_HALF, x + TM1_HALF, y1 + TM1_HALF))
         for y in (bottom_y, top_y):
             cell.paint("metal6", Rect(left_x - TM1_HALF, y - TM1_HALF,
                                       right_x + TM1_HALF, y + TM1_HALF))
 
         # Metal5 bridges between neighbouring dummy plates
         for row in range(last_row):
+            if row in self.channel or row + 1 in self.channel:
+                continue
             for column in (0, last_col):
                 self._bridge(cell, column, row, vertical=True)
         for column in range(last_col):
             for row in (0, last_row):
                 self._bridge(cell, column, row, vertical=False)
 
-        # TopVia1 from the TopMetal1 ring to the Metal5 ring, left of the first dummy
-        y = PLATE / 2
-        cell.paint("metal5", Rect(-1.5, y - 0.6, 0.0, y + 0.6))
-        cell.paint("metal6", Rect(-1.75, y - TM1_HALF, left_x, y + TM1_HALF))
-        cell.paint("via5", centred(-0.95, y, 0.62, 0.62))
-        cell.label("VSS", "metal6", centred(-1.2, y, 0.3, 0.3))
+        # TopVia1 from each TopMetal1 half to the Metal5 ring, left of the corner dummies
+        for y in (bottom_y, top_y):
+            cell.paint("metal5", Rect(-1.5, y - 0.6, 0.0, y + 0.6))
+            cell.paint("metal6", Rect(-1.75, y - TM1_HALF, left_x, y + TM1_HALF))
+            cell.paint("via5", centred(-0.95, y, 0.62, 0.62))
+            cell.label("VSS", "metal6", centred(-1.2, y, 0.3, 0.3))
 
     # ---- Schematic -----------------------------------------------------------
 
