@@ -1,0 +1,152 @@
+# ==============================================================================
+# test_charge.py
+# Switch-charge table from the capdac_charge runs
+# ==============================================================================
+import pytest
+
+from phoslice.bench import charge
+from phoslice.model import search
+
+STEPS = search.plan(8, 6)
+
+
+def run_log(values=None, skip=(), extra=""):
+    """A run log with a figure for every step of both paths; values[(code, step)]
+    sets a step's charge, 0.1 LSB otherwise."""
+    values = values or {}
+    lines = ["Note: a line that is no figure", "meas_time           =  1.0e-09 at=  2e-07"]
+    for code in charge.CODES:
+        for step in STEPS:
+            key = f"{code}_{step.name.lower()}"
+            if f"charge_{key}_lsb" not in skip:
+                lines.append(f"charge_{key}_lsb = {values.get((code, step.name), 0.1)}")
+            lines.append(f"top0_{key}_mv = {-1.5 * (step.index + 1)}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def folder(tmp_path, logs, netlist="capdac.schematic.spice"):
+    root = tmp_path / "run"
+    (root / "netlists").mkdir(parents=True)
+    (root / "netlists" / netlist).write_text("* capdac\n")
+    for corner, text in logs.items():
+        where = root / "spec" / charge.BENCH / corner
+        where.mkdir(parents=True)
+        (where / "run.log").write_text(text)
+    return root
+
+
+# ---- Reading -----------------------------------------------------------------
+
+def test_every_step_of_both_paths_is_read(tmp_path):
+    offsets = charge.read_runs(folder(tmp_path, {"tt": run_log(), "ss_cold": run_log()}))
+    assert len(offsets) == 2 * len(charge.CODES) * len(STEPS)
+    first = offsets[0]
+    assert (first.corner, first.netlist, first.step, first.code) == ("ss_cold", "schematic", "B0", 63)
+    assert {o.joins for o in offsets if o.step == "R7"} == {7}
+    assert {o.joins for o in offsets if o.step == "B7"} == {None}
+
+
+def test_extracted_netlist_is_named(tmp_path):
+    offsets = charge.read_runs(folder(tmp_path, {"tt": run_log()}, netlist="capdac.spice"))
+    assert {o.netlist for o in offsets} == {"extracted"}
+
+
+def test_a_missing_figure_fails(tmp_path):
+    root = folder(tmp_path, {"tt": run_log(skip=("charge_192_r5_lsb",))})
+    with pytest.raises(charge.ChargeError, match="no figure charge_192_r5_lsb"):
+        charge.read_runs(root)
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    root = folder(tmp_path, {"tt": run_log(extra="charge_63_b3_lsb = 0.1x\n")})
+    with pytest.raises(charge.ChargeError, match="not a number"):
+        charge.read_runs(root)
+
+
+def test_a_figure_that_is_not_finite_fails(tmp_path):
+    root = folder(tmp_path, {"tt": run_log(values={(63, "B2"): "nan"})})
+    with pytest.raises(charge.ChargeError, match="not finite"):
+        charge.read_runs(root)
+
+
+def test_a_folder_without_runs_fails(tmp_path):
+    with pytest.raises(charge.ChargeError, match="no run of capdac_charge"):
+        charge.read_runs(tmp_path)
+
+
+def test_a_folder_without_the_netlist_fails(tmp_path):
+    root = folder(tmp_path, {"tt": run_log()}, netlist="other.spice")
+    with pytest.raises(charge.ChargeError, match="no netlist of capdac"):
+        charge.read_runs(root)
+
+
+# ---- Path change -------------------------------------------------------------
+
+def test_change_is_the_second_path_less_the_first(tmp_path):
+    root = folder(tmp_path, {"tt": run_log(values={(63, "R7"): 0.2, (192, "R7"): 0.25})})
+    changes = charge.path_change(charge.read_runs(root))
+    assert dict(((c, s), d) for c, s, d in changes)[("tt", "R7")] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_change_in_both_orders(order):
+    changes = [("tt", "B1", 0.01), ("tt", "R7", -0.04), ("ss_cold", "R2", 0.03)][::order]
+    assert charge.largest(changes) == ("tt", "R7", -0.04)
+
+
+def test_no_change_fails():
+    with pytest.raises(charge.ChargeError):
+        charge.largest([])
+
+
+@pytest.mark.parametrize("second, verdict", [(0.1499, "below 0.05"), (0.1501, "not below 0.05")])
+def test_bar_on_the_path_change(tmp_path, capsys, second, verdict):
+    root = folder(tmp_path, {"tt": run_log(values={(192, "R6"): second})})
+    out = tmp_path / "table.csv"
+    assert charge.main([str(root), "--run", "signoff sim x", "--out", str(out)]) == 0
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert f"(tt, R6), {verdict} LSB" in last
+
+
+def test_a_failed_read_writes_no_table(tmp_path, capsys):
+    out = tmp_path / "table.csv"
+    assert charge.main([str(tmp_path), "--run", "x", "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "no run of capdac_charge" in capsys.readouterr().err
+
+
+# ---- Table -------------------------------------------------------------------
+
+def test_table_round_trip(tmp_path):
+    offsets = charge.read_runs(folder(tmp_path, {"tt": run_log(values={(63, "R7"): -0.21})}))
+    path = tmp_path / "table.csv"
+    charge.write_table(path, offsets, "signoff sim signoff/slice.toml capdac_charge --corner tt")
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# table.csv, generated by python3 -m phoslice.bench.charge")
+    assert "capdac_charge --corner tt" in first
+    assert charge.read_table(path) == offsets
+
+
+def test_a_table_not_marked_generated_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text(",".join(charge.COLUMNS) + "\ntt,schematic,0,B0,,63,0.1,1.0\n")
+    with pytest.raises(charge.ChargeError, match="does not say"):
+        charge.read_table(path)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("tt,schematic,0,B0,,63,0.1", "7 fields"),
+    ("tt,schematic,zero,B0,,63,0.1,1.0", "unreadable row"),
+    ("tt,schematic,0,B0,,63,inf,1.0", "not finite"),
+])
+def test_a_garbled_table_row_fails(tmp_path, row, message):
+    path = tmp_path / "table.csv"
+    path.write_text("# table.csv, generated by a test\n" + ",".join(charge.COLUMNS)
+                    + "\n" + row + "\n")
+    with pytest.raises(charge.ChargeError, match=message):
+        charge.read_table(path)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(charge.ChargeError):
+        charge.read_table(tmp_path / "none.csv")
