@@ -11,11 +11,11 @@ STEPS = search.plan(8, 6)
 
 
 def run_log(values=None, skip=(), extra=""):
-    """A run log with a figure for every step of both paths; values[(code, step)]
-    sets a step's charge, 0.1 LSB otherwise."""
+    """A run log with a figure for every step of both paths and of the shifted run;
+    values[(code, step)] sets a step's charge, 0.1 LSB otherwise."""
     values = values or {}
     lines = ["Note: a line that is no figure", "meas_time           =  1.0e-09 at=  2e-07"]
-    for code in charge.CODES:
+    for code in charge.CODES + (charge.SHIFTED,):
         for step in STEPS:
             key = f"{code}_{step.name.lower()}"
             if f"charge_{key}_lsb" not in skip:
@@ -85,13 +85,33 @@ def test_a_folder_without_the_netlist_fails(tmp_path):
 def test_change_is_the_second_path_less_the_first(tmp_path):
     root = folder(tmp_path, {"tt": run_log(values={(63, "R7"): 0.2, (192, "R7"): 0.25})})
     changes = charge.path_change(charge.read_runs(root))
-    assert dict(((c, s), d) for c, s, d in changes)[("tt", "R7")] == pytest.approx(0.05)
+    assert {(c, s): d for c, s, d, _ in changes}[("tt", "R7")] == pytest.approx(0.05)
+
+
+def test_residues_of_the_two_paths_mirror():
+    # B0 leaves TOP0 at VCM + VREF/2 - VIN: 0.252 V for code 63
+    low, high = charge.residues(63), charge.residues(192)
+    assert low[0] == high[0] == 0.0
+    assert low[1] == pytest.approx(0.5 - 63.5 / 256)
+    assert high == pytest.approx([-value for value in low])
+
+
+def test_slope_and_estimate_by_hand(tmp_path):
+    # shifted B1 charge 0.1 + 0.002: slope 0.04 LSB/V; residues differ by -0.504 V
+    root = folder(tmp_path, {"tt": run_log(values={("shift", "B1"): 0.102})})
+    offsets = charge.read_runs(root)
+    first = [o for o in offsets if o.step == "B1" and o.code == 63][0]
+    assert first.slope_lsb_per_v == pytest.approx(0.04)
+    estimate = {(c, s): e for c, s, _, e in charge.path_change(offsets)}[("tt", "B1")]
+    assert estimate == pytest.approx(0.04 * -2 * (0.5 - 63.5 / 256))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_change_in_both_orders(order):
-    changes = [("tt", "B1", 0.01), ("tt", "R7", -0.04), ("ss_cold", "R2", 0.03)][::order]
-    assert charge.largest(changes) == ("tt", "R7", -0.04)
+    changes = [("tt", "B1", 0.01, 0.0), ("tt", "R7", -0.04, 0.001),
+               ("ss_cold", "R2", 0.03, -0.02)][::order]
+    assert charge.largest(changes) == ("tt", "R7", -0.04, 0.001)
+    assert charge.largest(changes, 3) == ("ss_cold", "R2", 0.03, -0.02)
 
 
 def test_no_change_fails():
@@ -100,12 +120,28 @@ def test_no_change_fails():
 
 
 @pytest.mark.parametrize("second, verdict", [(0.1499, "below 0.05"), (0.1501, "not below 0.05")])
-def test_bar_on_the_path_change(tmp_path, capsys, second, verdict):
+def test_bar_on_the_measured_change(tmp_path, capsys, second, verdict):
     root = folder(tmp_path, {"tt": run_log(values={(192, "R6"): second})})
     out = tmp_path / "table.csv"
     assert charge.main([str(root), "--run", "signoff sim x", "--out", str(out)]) == 0
-    last = capsys.readouterr().out.splitlines()[-1]
-    assert f"(tt, R6), {verdict} LSB" in last
+    line = capsys.readouterr().out.splitlines()[-2]
+    assert line.startswith("largest measured change") and f"(tt, R6), {verdict} LSB" in line
+
+
+@pytest.mark.parametrize("size, verdict", [(0.0499, "below 0.05"), (0.0501, "not below 0.05")])
+def test_bar_on_the_estimated_change(tmp_path, capsys, size, verdict):
+    spread = charge.residues(192)[1] - charge.residues(63)[1]
+    shifted = 0.1 + size / abs(spread) * charge.SHIFT_V
+    root = folder(tmp_path, {"tt": run_log(values={("shift", "B1"): shifted})})
+    assert charge.main([str(root), "--run", "x", "--out", str(tmp_path / "t.csv")]) == 0
+    line = capsys.readouterr().out.splitlines()[-1]
+    assert line.startswith("largest estimated change") and f"(tt, B1), {verdict} LSB" in line
+
+
+def test_a_missing_shifted_figure_fails(tmp_path):
+    root = folder(tmp_path, {"tt": run_log(skip=("charge_shift_b0_lsb",))})
+    with pytest.raises(charge.ChargeError, match="no figure charge_shift_b0_lsb"):
+        charge.read_runs(root)
 
 
 def test_a_failed_read_writes_no_table(tmp_path, capsys):
@@ -129,15 +165,15 @@ def test_table_round_trip(tmp_path):
 
 def test_a_table_not_marked_generated_fails(tmp_path):
     path = tmp_path / "table.csv"
-    path.write_text(",".join(charge.COLUMNS) + "\ntt,schematic,0,B0,,63,0.1,1.0\n")
+    path.write_text(",".join(charge.COLUMNS) + "\ntt,schematic,0,B0,,63,0.1,1.0,0.0,0.0\n")
     with pytest.raises(charge.ChargeError, match="does not say"):
         charge.read_table(path)
 
 
 @pytest.mark.parametrize("row, message", [
-    ("tt,schematic,0,B0,,63,0.1", "7 fields"),
-    ("tt,schematic,zero,B0,,63,0.1,1.0", "unreadable row"),
-    ("tt,schematic,0,B0,,63,inf,1.0", "not finite"),
+    ("tt,schematic,0,B0,,63,0.1,1.0,0.0", "9 fields"),
+    ("tt,schematic,zero,B0,,63,0.1,1.0,0.0,0.0", "unreadable row"),
+    ("tt,schematic,0,B0,,63,0.1,1.0,inf,0.0", "not finite"),
 ])
 def test_a_garbled_table_row_fails(tmp_path, row, message):
     path = tmp_path / "table.csv"

@@ -12,14 +12,21 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from phoslice.model import search
+import numpy as np
+
+from phoslice.bench import sequence as seq
+from phoslice.model import array, search
 
 BITS      = 8
 REDUNDANT = 6
 CODES     = (63, 192)
+SHIFTED   = "shift"     # code 63 again with VCM raised by SHIFT_V
+SHIFT_V   = 0.05
+VREF      = 1.0         # every corner of the specification
 BENCH     = "capdac_charge"
 PATH_BAR  = 0.05        # LSB of the whole array
-COLUMNS   = ("corner", "netlist", "index", "step", "joins", "code", "charge_lsb", "top0_mv")
+COLUMNS   = ("corner", "netlist", "index", "step", "joins", "code", "charge_lsb", "top0_mv",
+             "slope_lsb_per_v", "residue_mv")
 FIGURE    = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 
@@ -37,6 +44,8 @@ class Offset:
     code: int
     charge_lsb: float   # charge the step adds, in Cu VREF (1 LSB of the whole array)
     top0_mv: float      # TOP0 against its level before the VCM switches open
+    slope_lsb_per_v: float  # change of charge_lsb with the level of the top plates
+    residue_mv: float   # the model's TOP0 less VCM on the path, before the step acts
 
 
 # ---- Run logs ----------------------------------------------------------------
@@ -64,18 +73,40 @@ def figures(path) -> dict[str, float]:
     return found
 
 
+def residues(code: int) -> list[float]:
+    """TOP0 less VCM (V) just before each step acts, on the model's ideal array with
+    the slice's drive: 0 at B0, where every top plate still sits at VCM."""
+    record = seq.path(BITS, REDUNDANT, code)
+    units = array.unit_counts(BITS)
+    sections = array.section_of(BITS)
+    vin = (code + 0.5) / 2 ** BITS * VREF
+    out = [0.0]
+    for s, step in enumerate(record.steps[:-1]):
+        drive = record.node(s).drive()[0]
+        level = np.where(drive == array.VREF, VREF, np.where(drive == array.VIN, vin, 0.0))
+        joined = sections <= step.x
+        out.append(float((units[joined] * (level[joined] - vin)).sum() / units[joined].sum()))
+    return out
+
+
 def corner_offsets(path, corner: str, netlist: str) -> list[Offset]:
     values = figures(path)
+
+    def value(label, step, kind, unit):
+        name = f"{kind}_{label}_{step.name.lower()}_{unit}"
+        if name not in values:
+            raise ChargeError(f"{path}: no figure {name}")
+        return values[name]
+
+    steps = search.plan(BITS, REDUNDANT)
+    slopes = [(value(SHIFTED, step, "charge", "lsb") - value(CODES[0], step, "charge", "lsb"))
+              / SHIFT_V for step in steps]
     out = []
     for code in CODES:
-        for step in search.plan(BITS, REDUNDANT):
-            key = f"{code}_{step.name.lower()}"
-            missing = [name for name in (f"charge_{key}_lsb", f"top0_{key}_mv")
-                       if name not in values]
-            if missing:
-                raise ChargeError(f"{path}: no figure {missing[0]}")
+        for step, slope, residue in zip(steps, slopes, residues(code)):
             out.append(Offset(corner, netlist, step.index, step.name, step.joins, code,
-                              values[f"charge_{key}_lsb"], values[f"top0_{key}_mv"]))
+                              value(code, step, "charge", "lsb"), value(code, step, "top0", "mv"),
+                              slope, residue * 1e3))
     return out
 
 
@@ -101,26 +132,30 @@ def read_runs(folder) -> list[Offset]:
 
 # ---- Path change -------------------------------------------------------------
 
-def path_change(offsets: list[Offset]) -> list[tuple[str, str, float]]:
-    """(corner, step, charge of the second code less the first) for every step."""
-    table = {(o.corner, o.step, o.code): o.charge_lsb for o in offsets}
+def path_change(offsets: list[Offset]) -> list[tuple[str, str, float, float]]:
+    """(corner, step, measured change, estimated change) of the second code's charge
+    less the first's. The estimate is the step's slope times the change of the
+    residue between the paths, which the held bottom plates do not produce."""
+    table = {(o.corner, o.step, o.code): o for o in offsets}
     out = []
     for corner in sorted({o.corner for o in offsets}):
         for step in search.plan(BITS, REDUNDANT):
             pair = [table.get((corner, step.name, code)) for code in CODES]
             if None in pair:
                 raise ChargeError(f"{corner} {step.name}: a path is missing")
-            out.append((corner, step.name, pair[1] - pair[0]))
+            first, second = pair
+            estimate = first.slope_lsb_per_v * (second.residue_mv - first.residue_mv) * 1e-3
+            out.append((corner, step.name, second.charge_lsb - first.charge_lsb, estimate))
     return out
 
 
-def largest(changes):
-    """The change of largest size; the first of equal sizes."""
+def largest(changes, column: int = 2):
+    """The change of largest size in a column; the first of equal sizes."""
     if not changes:
         raise ChargeError("no change to compare")
     best = changes[0]
     for change in changes[1:]:
-        if abs(change[2]) > abs(best[2]):
+        if abs(change[column]) > abs(best[column]):
             best = change
     return best
 
@@ -137,7 +172,8 @@ def write_table(path, offsets: list[Offset], run: str) -> None:
         for o in offsets:
             writer.writerow([o.corner, o.netlist, o.index, o.step,
                              "" if o.joins is None else o.joins, o.code,
-                             f"{o.charge_lsb:.6g}", f"{o.top0_mv:.6g}"])
+                             repr(o.charge_lsb), repr(o.top0_mv),
+                             repr(o.slope_lsb_per_v), repr(o.residue_mv)])
 
 
 def read_table(path) -> list[Offset]:
@@ -159,10 +195,11 @@ def read_table(path) -> list[Offset]:
         try:
             offset = Offset(row[0], row[1], int(row[2]), row[3],
                             int(row[4]) if row[4] else None, int(row[5]),
-                            float(row[6]), float(row[7]))
+                            *(float(field) for field in row[6:]))
         except ValueError:
             raise ChargeError(f"{path}:{number}: unreadable row {','.join(row)}") from None
-        if not (math.isfinite(offset.charge_lsb) and math.isfinite(offset.top0_mv)):
+        if not all(math.isfinite(field) for field in (offset.charge_lsb, offset.top0_mv,
+                                                      offset.slope_lsb_per_v, offset.residue_mv)):
             raise ChargeError(f"{path}:{number}: a figure is not finite")
         out.append(offset)
     if not out:
@@ -180,21 +217,27 @@ def main(argv=None) -> int:
     try:
         offsets = read_runs(args.folder)
         changes = path_change(offsets)
-        corner, step, change = largest(changes)
+        measured = largest(changes, 2)
+        estimated = largest(changes, 3)
     except ChargeError as error:
         print(f"charge: {error}", file=sys.stderr)
         return 1
     write_table(args.out, offsets, args.run)
 
+    table = {(o.corner, o.step, o.code): o for o in offsets}
     print(f"{'corner':<8} {'step':<5} " + " ".join(f"{code:>9}" for code in CODES)
-          + f" {'change':>9}  (LSB of the whole array)")
-    table = {(o.corner, o.step, o.code): o.charge_lsb for o in offsets}
-    for c, s, d in changes:
-        print(f"{c:<8} {s:<5} " + " ".join(f"{table[(c, s, code)]:9.4f}" for code in CODES)
-              + f" {d:9.4f}")
-    verdict = "below" if abs(change) < PATH_BAR else "not below"
-    print(f"largest change with the path: {change:+.4f} LSB ({corner}, {step}), "
-          f"{verdict} {PATH_BAR} LSB")
+          + f" {'change':>9} {'slope':>9} {'estimate':>9}  (LSB of the whole array, LSB/V)")
+    for corner, step, change, estimate in changes:
+        first = table[(corner, step, CODES[0])]
+        print(f"{corner:<8} {step:<5} "
+              + " ".join(f"{table[(corner, step, code)].charge_lsb:9.4f}" for code in CODES)
+              + f" {change:9.4f} {first.slope_lsb_per_v:9.4f} {estimate:9.4f}")
+    for what, (corner, step, *pair), column in (("measured", measured, 0),
+                                                ("estimated", estimated, 1)):
+        change = pair[column]
+        verdict = "below" if abs(change) < PATH_BAR else "not below"
+        print(f"largest {what} change with the path: {change:+.4f} LSB ({corner}, {step}), "
+              f"{verdict} {PATH_BAR} LSB")
     return 0
 
 

@@ -143,9 +143,9 @@ SUPPLIES = f"""\
 
 Vdd vdd 0 {{vdd}}
 Vref vr 0 {{vref}}
-Vcm vcm 0 {{vcm}}
 Vlsb lsb 0 {{vref / 256}}
 """
+STEADY_VCM = "Vcm vcm 0 {vcm}\n"
 
 
 def section(title: str) -> str:
@@ -200,7 +200,7 @@ def capdac_join() -> str:
 * switches of the cell are sized for sampling and let the top plates follow so many
 * bottom plates.
 """
-    text += SUPPLIES
+    text += SUPPLIES + STEADY_VCM
     text += input_source("Vcol", "col", conversions)
     text += f"Vhold hold 0 pwl(0 0 {hold:g}n 0 {hold + seq.EDGE_NS:g}n 1)\n"
     text += ".model shold sw vt=0.5 vh=0.1 ron=1 roff=1e12\n"
@@ -241,12 +241,17 @@ def capdac_join() -> str:
 # ---- capdac_charge -----------------------------------------------------------
 
 CHARGE_CODES = (63, 192)
+SHIFT_V      = 0.05     # VCM of the third conversion, above its own level
+SHIFTED      = "shift"
 
 
 def capdac_charge() -> str:
-    events, conversions = timeline(CHARGE_CODES)
+    codes = CHARGE_CODES + (CHARGE_CODES[0],)
+    events, conversions = timeline(codes)
     events = held_at_vin(events)
     stop = conversions[-1].end - 1.0
+    moved = conversions[-2].done + HOLD_NS
+    labels = [str(code) for code in CHARGE_CODES] + [SHIFTED]
 
     text = header("capdac_charge", "top-plate offset of every step, bottom plates held",
                   "Switch charge of every step on the top plates of capdac")
@@ -257,8 +262,14 @@ def capdac_charge() -> str:
 * The charge that a step adds is the change of sum(units_k V(TOPk)) over the step, in
 * Cu VREF, which is 1 LSB of the whole array. The reference level is read just before
 * the VCM switches open.
+*
+* With the bottom plates held, every top plate sits near VCM at each join, whatever
+* the path. A third conversion, code {CHARGE_CODES[0]} again with VCM {SHIFT_V * 1e3:g} mV higher, gives how each
+* step's charge follows the level of the top plates.
 """
     text += SUPPLIES
+    text += (f"Vcm vcm 0 pwl(0 {{vcm}} {moved:g}n {{vcm}} {moved + seq.EDGE_NS:g}n "
+             f"{{vcm + {SHIFT_V:g}}})\n")
     text += input_source("Vin", "vin", conversions)
     text += section("Control lines")
     text += f"* from {seq.__name__} as composed by {COMMAND}, every SEL held high\n"
@@ -268,26 +279,25 @@ def capdac_charge() -> str:
 
     text += section("Analyses")
     text += f".control\ntran 0.1n {stop:g}n 0 0.5n\nlet vref = v(vr)[0]\n"
-    for conversion in conversions:
-        code = conversion.code
+    for label, conversion in zip(labels, conversions):
         reads = [("ref", conversion.start + conversion.sampling - 1.0)]
         reads += [(step_name(step), time + seq.STEP_NS - 0.5)
                   for step, time in zip(conversion.steps, conversion.step_start)]
         for name, time in reads:
             for top in TOPS:
-                text += f"meas tran v_{top}_{code}_{name} find v({top}) at={time:g}n\n"
-            total = " + ".join(f"{UNITS[top]} * v_{top}_{code}_{name}" for top in TOPS)
-            text += f"let q_{code}_{name} = {total}\n"
+                text += f"meas tran v_{top}_{label}_{name} find v({top}) at={time:g}n\n"
+            total = " + ".join(f"{UNITS[top]} * v_{top}_{label}_{name}" for top in TOPS)
+            text += f"let q_{label}_{name} = {total}\n"
         previous = "ref"
         for step in conversion.steps:
             name = step_name(step)
-            text += (f"let dq = (q_{code}_{name} - q_{code}_{previous}) / vref\n"
-                     f"let v0 = (v_top0_{code}_{name} - v_top0_{code}_ref) * 1e3\n"
-                     f'echo "charge_{code}_{name}_lsb = $&dq"\n'
-                     f'echo "top0_{code}_{name}_mv = $&v0"\n')
+            text += (f"let dq = (q_{label}_{name} - q_{label}_{previous}) / vref\n"
+                     f"let v0 = (v_top0_{label}_{name} - v_top0_{label}_ref) * 1e3\n"
+                     f'echo "charge_{label}_{name}_lsb = $&dq"\n'
+                     f'echo "top0_{label}_{name}_mv = $&v0"\n')
             previous = name
-        text += (f"let total = (q_{code}_{previous} - q_{code}_ref) / vref\n"
-                 f'echo "charge_{code}_total_lsb = $&total"\n')
+        text += (f"let total = (q_{label}_{previous} - q_{label}_ref) / vref\n"
+                 f'echo "charge_{label}_total_lsb = $&total"\n')
     text += ".endc\n.end\n"
     return text
 
@@ -309,7 +319,7 @@ def capdac_reset() -> str:
 * source. The extremes of the eight top plates are taken over each window from the
 * start of sampling to the start of the next one.
 """
-    text += SUPPLIES
+    text += SUPPLIES + STEADY_VCM
     text += input_source("Vcol", "col", conversions)
     text += section("Control lines")
     text += f"* from {seq.__name__} as composed by {COMMAND}\n"
@@ -341,33 +351,37 @@ def capdac_reset() -> str:
 
 # ---- capdac_sampling ---------------------------------------------------------
 
-SAMPLING_CODES = (0, 255, 0)
+SAMPLING_CODES = (255, 0, 255)
 
 
 def capdac_sampling() -> str:
     events, conversions = timeline(SAMPLING_CODES, sampling=[seq.SAMPLE_NS, LONG_NS, LONG_NS])
-    first, high, low = conversions
-    stop = low.start + LONG_NS - 1.0
-    to_high = first.start + first.sampling + 2 * seq.OPEN_NS + 10.0
-    to_low = high.start + high.sampling + 2 * seq.OPEN_NS + 10.0
+    first, low, high = conversions
+    stop = high.start + LONG_NS - 1.0
+    to_low = first.start + first.sampling + 2 * seq.OPEN_NS + 10.0
+    to_high = low.start + low.sampling + 2 * seq.OPEN_NS + 10.0
 
     text = header("capdac_sampling", "sampling through the sampler after the reset",
                   "Sampled charge of capdac from the pixel follower")
     text += f"""\
 * The pixel follower (hv NMOS 1 x 0.5 um from a 3.3 V pixel supply) drives COL with
-* ccol 2 pF and 20 uA through colsink_mirror. Code {first.code} is converted, then code {high.code} is
-* sampled after the reset, converted, and code {low.code} sampled after its reset. COL moves
+* ccol 2 pF and 20 uA through colsink_mirror. Code {first.code} is converted, then code {low.code} is
+* sampled after the reset, converted, and code {high.code} sampled after its reset. COL moves
 * to the next input 10 ns after the sampler opens. Each of the two samplings lasts
 * {LONG_NS:g} ns, so that the charge that VCM gives the top plates at its end is the settled
-* charge. Its error is taken over the array's capacitance, read from the first of them
-* as the charge over VIN, because the reset leaves every bottom plate at VSS.
+* charge. Its error is taken over the array's capacitance, read from the sampling of
+* code {high.code} as the charge over VIN, because the reset leaves every bottom plate at VSS.
+*
+* The run starts at code {first.code}'s input. At ss_cold the sink's gate switch barely
+* conducts, so the mirror gate keeps the level of the operating point, and that point
+* must be the one that the DC search for the upper input used.
 """
-    text += SUPPLIES
+    text += SUPPLIES + STEADY_VCM
     text += f"""\
 Vpix pix 0 3.3
 Vglow glow 0 1.0
 Vghigh ghigh 0 2.0
-Vwin win 0 pwl(0 0 {to_high:g}n 0 {to_high + seq.EDGE_NS:g}n 1 {to_low:g}n 1 {to_low + seq.EDGE_NS:g}n 0)
+Vwin win 0 pwl(0 1 {to_low:g}n 1 {to_low + seq.EDGE_NS:g}n 0 {to_high:g}n 0 {to_high + seq.EDGE_NS:g}n 1)
 Bgate gpix 0 v = v(glow) + (v(ghigh) - v(glow)) * v(win)
 Xpf pix gpix col 0 sg13_hv_nmos w=1u l=0.5u
 Ccol col 0 2p
@@ -386,11 +400,11 @@ Xsink ibias col pd vdd 0 colsink_mirror
     text += section("Analyses")
     text += f"""\
 .control
-dc Vglow 0 3.3 0.005
-let col_low = v(vr)[0] * {(low.code + 0.5) / 2 ** BITS:.10g}
-let col_high = v(vr)[0] * {(high.code + 0.5) / 2 ** BITS:.10g}
-meas dc g_low when v(col)=$&col_low
-meas dc g_high when v(col)=$&col_high
+dc Vghigh 0 3.3 0.005
+let target_low = v(vr)[0] * {(low.code + 0.5) / 2 ** BITS:.10g}
+let target_high = v(vr)[0] * {(high.code + 0.5) / 2 ** BITS:.10g}
+meas dc g_low when v(col)=$&target_low
+meas dc g_high when v(col)=$&target_high
 alter Vglow dc = g_low
 alter Vghigh dc = g_high
 tran 0.1n {stop:g}n 0 0.5n
@@ -416,8 +430,13 @@ meas tran last_{name} when err_{name}=half cross=last from={start:g}n to={end:g}
 meas tran e250_{name} find err_{name} at={start + seq.SAMPLE_NS:g}n
 let t_{name} = (last_{name} - {start:g}n) * 1e9
 let e_{name} = e250_{name} / lsb
+meas tran col_{name} find v(col) at={end:g}n
+meas tran pix_{name} find i(Vpix) at={end:g}n
+let pix_{name}_ua = -pix_{name} * 1e6
 echo "sampling_{conversion.code}_ns = $&t_{name}"
 echo "error_250ns_{conversion.code}_lsb = $&e_{name}"
+echo "col_{conversion.code}_v = $&col_{name}"
+echo "follower_{conversion.code}_ua = $&pix_{name}_ua"
 """
         text += worst("worst_ns", f"t_{name}") + worst("worst_lsb", f"e_{name}")
     text += ('echo "sampling_worst_ns = $&worst_ns"\n'
@@ -451,7 +470,7 @@ def capdac_energy() -> str:
 * sampling, taken as the difference between the two inputs, measures that unit
 * without the switches' own charge.
 """
-    text += SUPPLIES
+    text += SUPPLIES + STEADY_VCM
     text += input_source("Vcol", "col", conversions)
     text += section("Control lines")
     text += f"* from {seq.__name__} as composed by {COMMAND}\n"
