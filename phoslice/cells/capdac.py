@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from functools import cached_property
 
 from phoslice.cells import ctlbuf, grpdrv, sampler as sampler_cell, vcmsw
+from phoslice.layout import magic
 from phoslice.layout.magic import Cell, Rect, centred
 from phoslice.layout.row import Dev, Row, Unit
 from phoslice.primitives import guardring, mim_array
@@ -295,9 +296,117 @@ class Capdac:
             cell.paint("via3", centred(x_line, y_mid, 0.2, 0.2))
 
     # ---- Driver stack and sampler --------------------------------------------
+    #
+    # The drivers stack below the array, the smallest groups nearest, so that the
+    # weakest drivers see the shortest tracks. Below the array the group tracks move
+    # onto Metal5, clear of the drivers' frame lines, and each ends in the strip above
+    # its driver, where a Metal3 jog meets the driver's BOT lane. The sampler closes the
+    # stack and feeds VIN, which runs through every driver on its frame line.
+
+    TRACK_X0 = 2.50      # first Metal5 track, right of the frame lines
+    TRACK_P  = 0.48      # Metal5 track pitch (Mn.e 0.24 beside a 0.20 um line)
+
+    def stack_order(self) -> list[tuple[str, int]]:
+        """(group, units) from the array downwards."""
+        order = sorted(enumerate(self.groups()), key=lambda item: (item[1][2], item[0]))
+        return [(net, units) for _, (net, _, units) in order]
+
+    def metal5_x(self) -> dict[str, float]:
+        nets = sorted((net for net, _, _ in self.groups()), key=self.array.track_x)
+        return {net: self.TRACK_X0 + self.TRACK_P * k for k, net in enumerate(nets)}
+
+    def fan_levels(self) -> dict[str, int]:
+        """Jog level of each track below the array; spans on one level stay apart."""
+        x_new = self.metal5_x()
+        levels: list[list[tuple[float, float]]] = []
+        out = {}
+        for net in sorted(x_new, key=self.array.track_x):
+            x_old = self.array.track_x(net)
+            span = (min(x_old, x_new[net]) - 0.35, max(x_old, x_new[net]) + 0.35)
+            for level, spans in enumerate(levels):
+                if all(span[1] < other[0] or other[1] < span[0] for other in spans):
+                    spans.append(span)
+                    out[net] = level
+                    break
+            else:
+                levels.append([span])
+                out[net] = len(levels) - 1
+        return out
 
     def _stack(self, cell: Cell) -> float:
-        return -2.0
+        """Draw the tracks, drivers and sampler below the array; return the stack's
+        lowest point of the full-height lines."""
+        y_array = mim_array.TAB_Y0 - 1.0
+        x_new = self.metal5_x()
+        levels = self.fan_levels()
+
+        # Metal2 tracks onto Metal5
+        level_y = {net: y_array - 0.5 - STRIP_P * level for net, level in levels.items()}
+        for net, y in level_y.items():
+            x_old, x = self.array.track_x(net), x_new[net]
+            cell.paint("metal2", Rect(x_old - 0.1, y - 0.15, x_old + 0.1, y_array + 0.1))
+            cell.paint("via2", centred(x_old, y, 0.2, 0.2))
+            cell.paint("metal3", Rect(min(x_old, x) - 0.15, y - 0.1, max(x_old, x) + 0.15, y + 0.1))
+            self._metal3_to_metal5(cell, x, y)
+        y_top = min(level_y.values()) - 0.5 - STACK_GAP / 2
+
+        # drivers
+        frame = grpdrv.FRAME
+        x_bot = sum(frame["BOT"]) / 2
+        sizes: dict[int, tuple[Cell, Rect]] = {}
+        y_lines_top = y_top
+        for net, units in self.stack_order():
+            size = grpdrv.size_for(units)
+            if size not in sizes:
+                sub = grpdrv.driver(size).cell()
+                sizes[size] = (sub, magic.bbox(sub))
+            sub, box = sizes[size]
+            y0 = y_top - box.y1
+            cell.use(sub, f"xdrv_{net.lower()}", 0.0, y0)
+
+            # track end, Metal3 jog onto BOT
+            y_strip = y_top + STACK_GAP / 2
+            x = x_new[net]
+            cell.paint("metal5", Rect(x - 0.1, y_strip - 0.15, x + 0.1, level_y[net] + 0.15))
+            self._metal5_to_metal3(cell, x, y_strip)
+            cell.paint("metal3", Rect(x_bot - 0.15, y_strip - 0.1, x + 0.15, y_strip + 0.1))
+            cell.paint("via3", centred(x_bot, y_strip, 0.2, 0.2))
+            cell.paint("metal4", Rect(frame["BOT"][0], y_top - 0.1, frame["BOT"][1],
+                                      y_strip + 0.15))
+
+            for pin in ("SEL", "D"):
+                layer, rect = sub.pin(pin)
+                placed = Rect(rect.x0, y0 + rect.y0, rect.x1, y0 + rect.y1)
+                cell.paint(layer, placed)
+                cell.label(f"{pin}_{net}", layer, placed)
+            y_top = y0 + box.y0 - STACK_GAP
+
+        # sampler, then VIN and VREF on their frame lines from its top to the array's
+        sub = sampler_cell.Sampler().cell()
+        box = magic.bbox(sub)
+        y0 = y_top - box.y1
+        cell.use(sub, "xsampler", 0.0, y0)
+        for pin in ("COL", "SAMPLE"):
+            layer, rect = sub.pin(pin)
+            placed = Rect(rect.x0, y0 + rect.y0, rect.x1, y0 + rect.y1)
+            cell.paint(layer, placed)
+            cell.label(pin, layer, placed)
+        y_sampler = y0 + box.y1
+        for net in ("VIN", "VREF"):
+            x0, x1 = frame[net]
+            bottom = y_sampler - 0.3 if net == "VIN" else y_top + STACK_GAP
+            cell.paint("metal4", Rect(x0, bottom, x1, y_lines_top))
+            cell.label(net, "metal4", centred((x0 + x1) / 2, y_lines_top - 0.5, 0.1, 0.1))
+        return y_sampler - 0.3
+
+    @staticmethod
+    def _metal3_to_metal5(cell: Cell, x: float, y: float) -> None:
+        cell.paint("via3", centred(x, y, 0.2, 0.2))
+        cell.paint("metal4", centred(x, y, 0.4, 0.4))   # M4.d
+        cell.paint("via4", centred(x, y, 0.2, 0.2))
+        cell.paint("metal5", centred(x, y, 0.3, 0.5))
+
+    _metal5_to_metal3 = _metal3_to_metal5
 
     def _array_ties(self, cell: Cell) -> None:
         """Both halves of the array's Metal5 ring onto the VSS line, at the ring rows."""

@@ -7,6 +7,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -148,6 +149,33 @@ def write_script(cell: Cell, build: Path) -> Path:
     ]
     tcl.write_text("\n".join(text))
     return tcl
+
+
+_BBOXES: dict[str, Rect] = {}
+
+
+def bbox(cell: Cell) -> Rect:
+    """Bounding box of a cell in its own coordinates, drawn by Magic in a scratch folder."""
+    script = cell.script()
+    if script in _BBOXES:
+        return _BBOXES[script]
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="phoslice-bbox-") as folder:
+        tcl = Path(folder) / "bbox.tcl"
+        tcl.write_text("\n".join(["random seed 1", "snap internal", script,
+                                   f"load {cell.name}", "select top cell",
+                                   'puts "BBOX [box values]"', "quit -noprompt", ""]))
+        process = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+                                  str(tcl)], cwd=folder, capture_output=True, text=True,
+                                 stdin=subprocess.DEVNULL, timeout=600)
+    found = [line.split()[1:] for line in process.stdout.splitlines()
+             if line.startswith("BBOX ")]
+    if process.returncode != 0 or len(found) != 1 or len(found[0]) != 4:
+        raise RuntimeError(f"magic could not measure {cell.name}: {process.stdout[-2000:]}")
+    box = Rect(*(float(value) for value in found[0]))
+    _BBOXES[script] = box
+    return box
 
 
 def magicrc() -> Path:

@@ -29,10 +29,12 @@ COLUMNS   = 3                               # active columns
 TV1_M5    = 0.62                            # Metal5 landing of a TopVia1 (0.42 + 2 x 0.10)
 TRACKS    = 7                               # Metal2 group tracks under one active column
 RING_TRACKS = (5, 5)                        # tracks under the left and right ring columns
-CHANNEL_ROWS = 9                            # channel height in unit rows, for the switches
+CHANNEL_ROWS = 11                           # channel height in unit rows, for the switches
 DROP_W    = 0.24                            # Metal4 width of the top-plate trunks
 BUNDLE_X  = -1.55                           # first group track of the bundle in the channel
 LEVEL_P   = 0.50                            # pitch of the bundle's jog levels
+SHIELD_W  = 0.80                            # Metal3 shield strips at the channel's edges
+SHIELD_GAP = 0.40
 WINDOW_X  = 4.95                            # the channel is free on Metal2 and Metal3 right of this
 
 # Metal4 trunk x of each top plate in the channel, right of the bundle
@@ -498,8 +500,10 @@ class CapdacArray:
         return max(level for _, _, level in self.bundle.values()) + 1
 
     def level_y(self, level: int, upper: bool) -> float:
+        """Height of a jog level. The levels keep out of the top plates' drops and Metal5
+        jogs at the channel's edges, which would couple to the jogs of the tracks."""
         lower, top = self.channel_edges
-        return top - 0.3 - LEVEL_P * level if upper else lower + 0.3 + LEVEL_P * level
+        return top - 8.6 - LEVEL_P * level if upper else lower + 2.9 + LEVEL_P * level
 
     @property
     def switch_zone(self) -> tuple[float, float]:
@@ -583,6 +587,22 @@ class CapdacArray:
         for net in ("TOP1", "TOP2"):
             x = TRUNK_X[net]
             cell.paint("metal4", Rect(x - half, bottoms[net], x + half, pads[net][1]))
+
+        # Metal3 shields on VSS between the drops and jogs above and the group tracks
+        # below, each tied up to the Metal4 pad of the ring dummy at the flank's end
+        x_tie = self.col_x(0) - PLATE / 2 + 0.30
+        for y0, y1, y_pad in ((lower + 0.2, lower + 2.6, lower - PLATE + TAB_Y0 / 2),
+                              (upper - 8.2, upper - 0.2, upper + TAB_Y0 / 2)):
+            y = y0
+            while y + SHIELD_W <= y1 + 1e-6:
+                cell.paint("metal3", Rect(-1.5, y, 17.3, y + SHIELD_W))
+                y += SHIELD_W + SHIELD_GAP
+            cell.paint("metal3", Rect(16.7, y0, 17.3, y - SHIELD_GAP))
+            cell.paint("metal3", Rect(-1.5, y0, -0.9, y - SHIELD_GAP))
+            y_via = y0 + SHIELD_W / 2 if y_pad < y0 else y - SHIELD_GAP - SHIELD_W / 2
+            cell.paint("metal4", Rect(x_tie - 0.15, min(y_pad, y_via) - 0.15,
+                                      x_tie + 0.15, max(y_pad, y_via) + 0.15))
+            cell.paint("via3", centred(x_tie, y_via, 0.2, 0.2))
 
     def _ring_ties(self, cell: Cell) -> None:
         """Dummy top plates tied by TopMetal1, bottom plates by Metal5, both to VSS.
