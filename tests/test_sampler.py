@@ -74,7 +74,7 @@ def test_layout_fingers_equal_schematic_m(built, tmp_path):
 
 
 def test_layout_units_equal_schematic_caps(built, tmp_path):
-    units = sum(1 for line in built.lines if line.startswith("getcell mim_unit"))
+    units = sum(1 for line in built.lines if line == "getcell sampler_mim")
     assert units == schematic(tmp_path).count("cap_cmim")
 
 
