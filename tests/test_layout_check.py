@@ -251,8 +251,9 @@ def test_listed_and_unlisted_gaps_in_either_order():
 
 def test_array_grid_follows_the_parameters():
     grid = layout_check.array_grid(CapdacArray(n=8))
-    assert (grid.cols, grid.rows) == (5, 91)
-    assert len(grid.dummies) == 196 and len(grid.active) == 256
+    array = CapdacArray(n=8)
+    assert (grid.cols, grid.rows) == (5, array.grid_rows)
+    assert len(grid.dummies) == len(array.dummies) and len(grid.active) == 256
     assert grid.origin == pytest.approx((1.6, 1.6))
     assert (grid.unit_w, grid.unit_l) == (2.0, 2.0)
 
@@ -365,7 +366,9 @@ def test_main_passes_on_a_clean_build(tmp_path, clean_gds, capsys):
     assert code == 0, out
     assert out.splitlines()[-1] == "check-layout: PASS"
     assert "listed miss" not in out
-    assert "452 MIM units on the 5 x 91 grid (196 dummy, 256 active)" in out
+    units = len(ARRAY.dummies) + 256
+    assert (f"{units} MIM units on the 5 x {ARRAY.grid_rows} grid "
+            f"({len(ARRAY.dummies)} dummy, 256 active)") in out
 
 
 def test_main_fails_on_a_missing_gds(tmp_path, capsys):
@@ -410,7 +413,8 @@ def test_main_fails_on_a_small_unit_in_place_of_a_dummy(tmp_path, clean_gds, cap
 
 def test_main_fails_on_a_dummy_row_on_the_wrong_side(tmp_path, clean_gds, capsys):
     bottom = {dummy_centre(c, 0) for c in range(5)}
-    above = [db.DBox(x - 1, y - 1 + 91 * PY, x + 1, y + 1 + 91 * PY) for x, y in bottom]
+    rows = ARRAY.grid_rows
+    above = [db.DBox(x - 1, y - 1 + rows * PY, x + 1, y + 1 + rows * PY) for x, y in bottom]
     build = edited_build(tmp_path, clean_gds, remove=bottom, extra=above)
     code, out = run_main(build, capsys)
     assert code == 1

@@ -81,7 +81,7 @@ def test_layout_fingers_equal_schematic_m(built, tmp_path):
 
 
 def test_layout_units_equal_schematic_caps(built, tmp_path):
-    units = sum(1 for line in built.lines if line == "getcell sampler_mim")
+    units = sum(1 for line in built.lines if line.startswith("getcell sampler_mim "))
     assert units == schematic(tmp_path).count("cap_cmim")
 
 
@@ -121,9 +121,8 @@ def shapes(cell):
             out.append(("device", Rect(corner.x0, corner.y0,
                                        corner.x0 + size.w, corner.y0 + size.h)))
         elif line.startswith("getcell"):
-            corner = box(cell.lines[k - 1])
-            out.append(("subcell", Rect(corner.x0, corner.y0, corner.x0 + sampler.PLATE,
-                                        corner.y0 + sampler.PLATE)))
+            x, y = (float(word[:-2]) for word in line.split()[-2:])
+            out.append(("subcell", Rect(x, y, x + sampler.PLATE, y + sampler.PLATE)))
     return out
 
 

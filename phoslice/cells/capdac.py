@@ -20,6 +20,7 @@ TRUNK_W   = mim_array.DROP_W    # top-plate trunks on Metal4
 STRIP_P   = 0.50                # Metal3 jog pitch in the routing strips
 STACK_GAP = 1.20                # cell to cell in the driver stack, with the strip between
 BUFFER_GAP = 0.40               # control buffer to control buffer
+PAD_HALF  = 0.13                # half width of the Metal4 and Metal5 pads of a track drop
 ROW_GAP   = 0.80                # switch row to switch row, with the ring's VSS tie between
 
 VDD_X = (-1.75, -1.15)
@@ -47,7 +48,10 @@ SERIES = {
 # gate and VCM lines from the control buffers above the array, Metal4 x (um), clear of
 # the array's Metal4 in the upper half and of the trunks in the channel
 LINES = {"SPG1": 5.15, "SPG2": 5.70, "SPG3": 7.80, "SPG4": 8.30, "SPG5": 8.80,
-         "SPG6": 9.30, "SPG7": 9.80, "VCMG": 11.30, "VCM": 14.70}
+         "SPG6": 9.30, "SPG7": 9.80, "VCMG": 15.60, "VCM": 14.60}
+
+# VSS shields on Metal4 either side of TOP0's trunk, from its pad down to the switches
+SHIELDS = (10.60, 11.60)
 
 
 def _vcm_unit(k: int) -> Unit:
@@ -178,8 +182,20 @@ class Capdac:
             ys = [track.y for track in block.tracks(net)]
             low = min(ys) - 0.15
             cell.paint("metal4", Rect(x - half, low, x + half, y_pad))
+            cell.label(net, "metal4", centred(x, y_pad - 0.2, 0.1, 0.1))
             for track in block.tracks(net):
                 self._land(cell, track, x)
+
+        # VSS shields beside TOP0's trunk, tied to the ring's top side
+        y_top = pads["TOP0"][1] + 0.3
+        y_ring = block.outer.y1 - guardring.BAND / 2
+        for x in SHIELDS:
+            cell.paint("metal4", Rect(x - LINE_W / 2, y_ring - 0.15, x + LINE_W / 2, y_top))
+            cell.paint("via1", centred(x, y_ring, 0.2, 0.2))
+            cell.paint("metal2", centred(x, y_ring, 0.4, 0.4))
+            cell.paint("via2", centred(x, y_ring, 0.2, 0.2))
+            cell.paint("metal3", centred(x, y_ring, 0.4, 0.4))
+            cell.paint("via3", centred(x, y_ring, 0.2, 0.2))
 
         # VSS: Metal3 from the ring's right side to the full-height line, between the rows
         y = (block.rows[0].box.y0 + block.rows[1].box.y1) / 2
@@ -223,7 +239,7 @@ class Capdac:
     # the buffers and the array.
 
     PAIRS = (("SP1", "SP2"), ("SP3", "SP4"), ("SP5", "SP6"), ("SP7", "VCMSW"))
-    OUT_X = ((3.40, 12.50), (4.00, 13.10), (4.60, 13.70), (6.50, 15.60))
+    OUT_X = ((3.40, 12.50), (4.00, 13.10), (4.60, 13.70), (6.50, 16.20))
 
     def _buffers(self, cell: Cell, y_strip: float) -> float:
         """Draw the buffers above the strip that starts at y_strip; return their top."""
@@ -402,9 +418,9 @@ class Capdac:
     @staticmethod
     def _metal3_to_metal5(cell: Cell, x: float, y: float) -> None:
         cell.paint("via3", centred(x, y, 0.2, 0.2))
-        cell.paint("metal4", centred(x, y, 0.4, 0.4))   # M4.d
+        cell.paint("metal4", centred(x, y, 2 * PAD_HALF, 0.6))   # M4.d at the track pitch
         cell.paint("via4", centred(x, y, 0.2, 0.2))
-        cell.paint("metal5", centred(x, y, 0.3, 0.5))
+        cell.paint("metal5", centred(x, y, 2 * PAD_HALF, 0.6))
 
     _metal5_to_metal3 = _metal3_to_metal5
 
@@ -429,6 +445,22 @@ class Capdac:
         return {"name": self.name, "ports": self.ports(),
                 "tops": [f"TOP{k}" for k in range(self.array.n)],
                 "switches": switches, "buffers": buffers, "groups": groups}
+
+
+def _rings() -> dict:
+    """Every ring of the stack and the buffers, and the switch block's ptap ring."""
+    groups = mim_array.group_names(8)
+    count = {"ptap": 1, "ntap": 0}
+    parts = ([grpdrv.RINGS[f"grpdrv_{grpdrv.size_for(units)}"] for _, _, units in groups]
+             + [ctlbuf.RINGS[f"ctlbuf_{strength}"] for _, _, strength in Capdac().buffers()]
+             + [sampler_cell.RINGS["sampler"]])
+    for part in parts:
+        for kind, n in part.items():
+            count[kind] += n
+    return {"capdac": count}
+
+
+RINGS = _rings()
 
 
 def cells() -> dict:

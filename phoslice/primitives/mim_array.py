@@ -37,9 +37,10 @@ SHIELD_W  = 0.80                            # Metal3 shield strips at the channe
 SHIELD_GAP = 0.40
 WINDOW_X  = 4.95                            # the channel is free on Metal2 and Metal3 right of this
 
-# Metal4 trunk x of each top plate in the channel, right of the bundle
-TRUNK_X   = {"TOP0": 10.80, "TOP2": 11.92, "TOP5": 12.48, "TOP3": 13.04, "TOP1": 13.60,
-             "TOP4": 14.16, "TOP7": 15.80, "TOP6": 16.48}
+# Metal4 trunk x of each top plate in the channel, right of the bundle; the small top
+# plates sit beside the slice's VSS shields, the gate lines keep to the large ones
+TRUNK_X   = {"TOP0": 11.10, "TOP1": 12.10, "TOP2": 12.60, "TOP3": 13.10, "TOP4": 13.60,
+             "TOP5": 14.10, "TOP7": 15.10, "TOP6": 16.48}
 
 
 # ---- Unit --------------------------------------------------------------------

@@ -75,19 +75,18 @@ groups follow a bit-reversal order, so that each group spreads over the band.
 The own dummy check (`make check-layout`) passes with no listed miss: every active unit
 has a unit on each of its four sides.
 
-## 4. Top plates
+## 4. Top plates and channel
 
-Every top plate reaches the channel from both halves, where the slice's series and VCM
-switches are to join them. Five TopMetal2 lanes (2 um wide, 2 um apart) fit in 20 um, so
-at most five top plates can cross a row of units on TopMetal2, and the other three must
+Every top plate reaches the channel from both halves, where the series and VCM switches
+of the DAC join them. Five TopMetal2 lanes (2 um wide, 2 um apart) fit in 20 um, so at
+most five top plates can cross a row of units on TopMetal2, and the other three must
 cross on TopMetal1, over units whose top plates they are. The row beside the channel
 (the flank) therefore holds units whose bottom plates lie on VSS, as the ring's, and
 whose top plates are the top plates that cross them: TOP0, TOP1 and TOP2 in the upper
 flank, TOP2, TOP1 and a VSS dummy in the lower flank. Each flank unit is a load of one
 unit from its top plate to VSS. In the slice's scheme (bottom-plate sampling with every
 top plate at VCM, the architecture, section 2) a capacitance from a top plate to a
-fixed node scales V(TOP0) - VCM and changes no decision. In the channel TOP2 crosses TOP1
-on Metal5 between two TopVia1.
+fixed node scales V(TOP0) - VCM and changes no decision.
 
 The units of a top plate within each half are joined by TopMetal1 between every two
 neighbours of the same top plate, across rows and columns. Sections 3 to 7 reach the
@@ -95,6 +94,34 @@ channel on TopMetal2 lanes at x 8.48 (section 3), 4.48, 12.48, 16.48 and 0.48 um
 (section 7). Each lane lands through a TopVia2 on the middle column of its band, where
 the lanes of the inner sections have ended, so no jog passes another lane. The lanes of
 sections 6 and 7 run over the ring columns.
+
+The channel is 11 rows high and holds no unit; the dummy ring stops at it, and each half
+of the ring has its own TopVia1 from TopMetal1 to Metal5 and its own VSS label (the cell
+above joins them, `joined = ["VSS"]`). From the bottom, the channel holds the drops of
+the lower flank, the jogs of the group tracks into a bundle, the zone of the switches,
+the jogs back out, and the drops of the upper flank and the lanes. The heights are
+given in the table below, from the top of the lower flank plates (174.80 um).
+
+| zone | from (um) | to (um) | content |
+|---|---|---|---|
+| lower drops | 0.0 | 2.6 | TOP1 and TOP2 down from the flank on TopMetal1, Metal5 jogs to their trunks |
+| fan-in | 2.9 | 9.9 | 15 levels of jogs, 0.5 um apart |
+| switches | 10.5 | 27.4 | Metal1 to Metal3 free right of x 4.95 um |
+| fan-out | 28.0 | 35.0 | the same 15 levels, mirrored |
+| upper drops | 35.4 | 43.6 | TOP0 to TOP2 from the flank, TOP3 to TOP7 from their lanes |
+
+The 30 group tracks cross the switch zone packed at the left, at x -1.55 to 4.61 um,
+fifteen on Metal2 and fifteen on Metal3 above them, at the tracks' pitch of 0.44 um
+(M2.e and M3.e ask 0.24 um beside a 0.20 um line). Each track leaves its column at a
+level of its own; the Metal2 half jogs on Metal1 and the Metal3 half on Metal3, the
+leftmost track lowest, so that no jog crosses a track already in the bundle
+(tests/test_capdac.py). Every top plate comes down to a Metal4 trunk right of the
+bundle (x 10.80 to 16.48 um), through TopVia1, Metal5 and Via4, and TOP3 to TOP7 first
+through a TopVia2 onto a TopMetal1 pad under their lanes. The Metal5 jogs that carry
+each drop to its trunk run at heights of their own. The halves of TOP1 and TOP2 join on
+their trunks. Below the drops of each edge, Metal3 strips on VSS shield the group tracks
+from the drops and jogs of the top plates; they took the worst weight error from
+-0.106 to -0.074 Cu.
 
 The top plates of different sections couple through their wiring (TOP3 to TOP4 3.45 fF,
 TOP4 to TOP7 2.91 fF, TOP5 to TOP6 5.91 fF). This coupling does not change a decision.
