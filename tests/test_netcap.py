@@ -292,3 +292,39 @@ def test_to_set_largest_in_either_order(capsys, tmp_path, couplings):
 ])
 def test_bad_to_set_is_refused(capsys, targets, match):
     refused(capsys, CELL, "TOP", "--to", targets, match=match)
+
+
+# ---- Extraction with resistance ----------------------------------------------
+
+def test_joined_pieces_read_as_one_net(capsys, tmp_path):
+    # TOP split in two pieces by a wire resistor: 0.50 + 0.10 to VSS, 0.25 to the
+    # substrate and 0.12 to BOT, as in the hand calculation, with 0.4 fF between the
+    # pieces left out as inside one net
+    netlist = variant(tmp_path, CW1, "Cw1 TOP_1 VSS 0.5f\nRw1 TOP TOP_1 12.5\nCw9 TOP TOP_1 0.4f")
+    code, lines, _ = run(capsys, netlist, "TOP", "--join-resistors")
+    assert code == 0
+    assert lines == [TOP_LINE]
+
+
+def test_a_piece_name_reads_as_its_net(capsys, tmp_path):
+    netlist = variant(tmp_path, CW1, "Cw1 TOP_1 VSS 0.5f\nRw1 TOP TOP_1 12.5")
+    code, lines, _ = run(capsys, netlist, "TOP_1", "--join-resistors")
+    assert code == 0 and lines == [TOP_LINE]
+
+
+def test_unnamed_pieces_take_the_shortest_name(capsys, tmp_path):
+    netlist = variant(tmp_path, CW1, "Cw1 TOP VSS_a 0.5f\nRw1 VSS_a n_long_piece 1\n"
+                                     "Cw8 n_long_piece BOT 0.2f")
+    code, lines, _ = run(capsys, netlist, "BOT", "--to", "n_long_piece", "--join-resistors")
+    assert code == 0
+    assert lines[1].startswith("BOT_to_fF = 0.200   (VSS_a 0.200)")
+
+
+def test_two_ports_joined_are_refused(capsys, tmp_path):
+    netlist = variant(tmp_path, CW1, f"{CW1}\nRtie0 BOT VSS 1m")
+    refused(capsys, netlist, "TOP", "--join-resistors", match="join the ports BOT and VSS")
+
+
+def test_resistor_to_itself_is_refused_when_joining(capsys, tmp_path):
+    netlist = variant(tmp_path, CW1, f"{CW1}\nRw1 TOP TOP 1")
+    refused(capsys, netlist, "TOP", "--join-resistors", match="between nets TOP and TOP")

@@ -44,6 +44,10 @@ class Netlist:
     nets: set[str] = field(default_factory=set)
     couplings: dict[str, dict[str, float]] = field(default_factory=lambda: defaultdict(dict))
     devices: list[tuple[str, list[str], str, dict[str, str]]] = field(default_factory=list)
+    aliases: dict[str, str] = field(default_factory=dict)   # member -> net, after joining
+
+    def resolve(self, net: str) -> str:
+        return self.aliases.get(net, net)
 
     def total(self, net: str, others=None) -> float:
         found = self.couplings.get(net, {})
@@ -86,8 +90,11 @@ def logical_lines(text: str, path):
     return [(n, line) for n, line in cards]
 
 
-def read(path) -> Netlist:
-    """Every card of one flat extracted cell, or NetlistError on the first it can't read."""
+def read(path, join_resistors: bool = False) -> Netlist:
+    """Every card of one flat extracted cell, or NetlistError on the first it can't read.
+
+    With join_resistors, nets joined by resistors (an extraction with resistance) are
+    read as one net, named by its port or else by its shortest name."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -96,6 +103,7 @@ def read(path) -> Netlist:
 
     netlist, ended = None, False
     names: dict[str, int] = {}
+    joins: list[tuple[str, str, str]] = []
     for n, line in logical_lines(text, path):
         where = f"{path}:{n}"
         words = line.split()
@@ -151,9 +159,11 @@ def read(path) -> Netlist:
             # (a resistive extraction or a tie of two ports), and the figure of either name
             # alone would then be short, so that is refused.
             first, second, _ = element(words, where)
-            if GROUND not in (first, second) or first == second:
+            if first == second or (GROUND not in (first, second) and not join_resistors):
                 raise NetlistError(f"{where}: resistor between nets {first} and {second} is refused, "
                                    "it splits one net into two names")
+            if GROUND not in (first, second):
+                joins.append((first, second, where))
             netlist.nets.update((first, second))
         else:
             raise NetlistError(f"{where}: unreadable card: {line[:80]!r}")
@@ -165,6 +175,8 @@ def read(path) -> Netlist:
         raise NetlistError(f"{path}: .subckt {netlist.cell} has no .ends")
     if not netlist.couplings:
         raise NetlistError(f"{path}: no capacitor line")
+    if joins:
+        _join(netlist, joins)
     folded: dict[str, str] = {}
     for net in sorted(netlist.nets):
         if folded.setdefault(net.lower(), net) != net:
@@ -208,11 +220,15 @@ def main(argv=None) -> int:
     parser.add_argument("nets", nargs="+")
     parser.add_argument("--to", metavar="NET,NET,...",
                         help="also print each net's capacitance to these nets together")
+    parser.add_argument("--join-resistors", action="store_true",
+                        help="read an extraction with resistance: nets joined by resistors "
+                             "are one net, named by its port or its shortest name")
     args = parser.parse_args(argv)
 
     try:
-        netlist = read(args.netlist)
-        targets = args.to.split(",") if args.to is not None else []
+        netlist = read(args.netlist, join_resistors=args.join_resistors)
+        args.nets = [netlist.resolve(net) for net in args.nets]
+        targets = [netlist.resolve(net) for net in args.to.split(",")] if args.to is not None else []
         if args.to is not None and (not all(targets) or len(set(targets)) != len(targets)):
             raise NetlistError(f"--to {args.to}: an empty or repeated name")
         for net in [*args.nets, *targets]:
@@ -231,6 +247,45 @@ def main(argv=None) -> int:
             print(figure(f"{net}_to_fF", netlist.total(net, targets), netlist.largest(net, targets),
                          "to the --to nets"))
     return 0
+
+
+def _join(netlist: Netlist, joins: list[tuple[str, str, str]]) -> None:
+    """Fold every group of nets joined by resistors into one net."""
+    parent: dict[str, str] = {}
+
+    def root(net: str) -> str:
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for first, second, _ in joins:
+        a, b = root(first), root(second)
+        if a != b:
+            parent[max(a, b)] = min(a, b)
+    members: dict[str, list[str]] = defaultdict(list)
+    for net in netlist.nets:
+        members[root(net)].append(net)
+    ports = set(netlist.ports)
+    name: dict[str, str] = {}
+    for group in members.values():
+        held = sorted(net for net in group if net in ports)
+        if len(held) > 1:
+            where = next(w for a, b, w in joins if root(a) == root(group[0]))
+            raise NetlistError(f"{where}: resistors join the ports {held[0]} and {held[1]}, "
+                               "which would read as one net")
+        chosen = held[0] if held else min(group, key=lambda net: (len(net), net))
+        for net in group:
+            name[net] = chosen
+
+    couplings: dict[str, dict[str, float]] = defaultdict(dict)
+    for a, found in netlist.couplings.items():
+        for b, farads in found.items():
+            if name.get(a, a) != name.get(b, b):
+                couplings[name.get(a, a)][name.get(b, b)] = (
+                    couplings[name.get(a, a)].get(name.get(b, b), 0.0) + farads)
+    netlist.couplings = couplings
+    netlist.aliases = name
+    netlist.nets = set(name.values()) | {net for net in netlist.nets if net not in name}
 
 
 def figure(label: str, farads: float, largest: list[tuple[str, float]], scope: str) -> str:
