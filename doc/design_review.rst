@@ -396,27 +396,31 @@ width, gave the findings listed in the table below.
        count at most five top plates can leave the array across any row of units, so
        the top plates can meet the switches only in the channel.
      - high
-     - Open: the slice's floor plan puts the series switches, the VCM switches and
-       TOP0's path to the comparator in the channel, which grows to hold them. That
-       changes the plan's width row and goes to a reviewer with the slice's floor
-       plan.
-     - Not built yet: unbuilt:cell:slice.
+     - The switches sit in the channel, which grows to 11 rows. The 30 group tracks
+       cross it packed at its left on Metal2 and Metal3, and every top plate drops to
+       a Metal4 trunk right of them (doc/capdac.md section 4). The plan's width row
+       holds: capdac is 19.50 um wide.
+     - drc, lvs and pex of capdac_array and capdac in ``signoff run``;
+       tests/test_capdac.py (bundle, trunks and lines).
    * - A5
      - The group drivers are 21 to 25 um wide and stay stacked below the array, so
        the slice is wider than the 20 um stretch row whatever the array does.
      - medium
-     - Open: the drivers are to be redrawn within 20 um, their devices folded along
-       the height, with the slice's floor plan.
-     - Not built yet: unbuilt:cell:slice.
+     - The drivers are redrawn within x -1.75 to 17.75 um with full-height Metal4
+       frame lines (doc/drivers.md section 1), 11.2 to 12.5 um high, and the sampler
+       within the same frame, 43.75 um high (doc/sampler.md section 1).
+     - drc, lvs and pex of grpdrv_2 to grpdrv_64, sampler and capdac in ``signoff
+       run``; tests/test_drivers.py and tests/test_sampler.py (the frame).
    * - A6
      - The comparator's place is not set. With the TopMetal2 lanes full, TOP0 leaves
        the channel on lower metals: about 25 to 35 fF more on TOP0 for a comparator
        under the array's bottom row, 165 to 220 fF below the driver stack (reviewer's
        estimate).
      - medium
-     - Open: the comparator goes directly under the array's bottom row, above the
-       drivers, with TOP0 on its own track between VSS tracks, and that run counts
-       in TOP0's load.
+     - Open. The drivers now sit directly under the array and the control buffers
+       above it, so the comparator goes between the array's top and the buffers, with
+       TOP0 on its own Metal4 track between VSS tracks through the upper half, and that
+       run counts in TOP0's load.
      - Not built yet: unbuilt:cell:slice, unbuilt:cell:comparator.
    * - A7
      - The flank loads (one unit on TOP0, two on TOP1 and TOP2) are 24 to 48 times
@@ -428,6 +432,26 @@ width, gave the findings listed in the table below.
        attempt and put the first row's groups 0.12 Cu off their share (A3). The
        convert deck and the linearity command on the extracted slice decide it.
      - Not built yet: slice:spec:lin_yield, slice:spec:t_conv.
+   * - A8
+     - On the first draw of capdac the VCM gate line ran beside TOP0's trunk in the
+       channel: TOP0 coupled 3.46 fF to the VCM gate line and 1.23 fF to Sp7's line,
+       so the opening of the VCM switches would have moved TOP0 by tens of LSB.
+     - high
+     - TOP0's trunk lies between two Metal4 lines on VSS and the gate lines keep to
+       the trunks of the large top plates: 0.14 fF to the VCM gate line, 0.26 fF to
+       Sp7's, 0.53 fF to every gate line together (doc/capdac.md section 9).
+     - ``python3 -m phoslice.bench.netcap --join-resistors`` on signoff's extraction
+       of capdac; testbench capdac_charge.
+   * - A9
+     - The channel's drops of the top plates pass over the group tracks, which put
+       0.04 to 0.35 fF more on every group; the worst weight error went to -0.106 Cu
+       (B7_0) and the weights-only DNL from 0.328 to 0.375 LSB.
+     - medium
+     - Metal3 shields on VSS under the drops at both edges of the channel: worst
+       -0.069 Cu. The DNL of the wiring stays 0.375 LSB, 0.22 LSB below the bar
+       before mismatch; the linearity command on the slice decides it.
+     - ``make check-weights`` in CI (doc/capdac.md sections 5 and 6);
+       slice:spec:lin_yield.
 
 The reviewer also raised TOP0 to TOP2 units beyond the flank that would need a
 TopMetal2 lane. That does not occur: those units sit in the flank's columns and join it

@@ -60,7 +60,7 @@ The folders are listed below.
 |---|---|
 | phoslice/layout | Magic Tcl writer and runner, device rows, SPICE rendering, the PDK's rule values |
 | phoslice/primitives | mim_array (MIM unit, JS capacitor array), mirror, diffpair, tgate, guardring |
-| phoslice/cells | cells of the slice: sampler, group drivers (grpdrv), VCM switches, control buffers |
+| phoslice/cells | cells of the slice: the assembled DAC (capdac), sampler, group drivers (grpdrv), VCM switches, control buffers |
 | phoslice/model | behavioural model of the reference's redundant JS search |
 | phoslice/checks | own layout checks (dummy units, guard-ring closure) |
 | phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating) and the control sequence of a conversion |

@@ -37,24 +37,24 @@ extracted wiring of the unit (TOP to BOT 0.120 fF, TOP to substrate 0.235 fF).
 
 ## 3. Array
 
-The 8-bit array holds 256 active units, 188 dummy units in one ring, 6 units in two
+The 8-bit array holds 256 active units, 186 dummy units in a ring, 6 units in two
 flank rows beside a channel across its middle and 2 VSS dummies, with ports TOP0..TOP7,
 BC1L, BC1R, B1, B2_0 .. B7_6 and VSS. drc, lvs and pex pass in `signoff run signoff/slice.toml`. Its
 size is given in the table below, beside the first floor plan.
 
 | item | first floor plan | present floor plan |
 |---|---|---|
-| unit grid | 6 columns x 67 rows | 5 columns x 91 rows |
+| unit grid | 6 columns x 67 rows | 5 columns x 101 rows |
 | active columns | 4 | 3 |
-| bounding box (um) | 22.15 x 262.07 | 19.23 x 355.67 |
-| area (um2) | 5804.9 | 6839.5 |
+| bounding box (um) | 22.15 x 262.07 | 19.23 x 394.67 |
+| area (um2) | 5804.9 | 7589.5 |
 
 The bounding box holds the five TopMetal2 lanes (-0.52 to 17.48 um) and the VSS tie left
 of the ring (from -1.75 um), within the slice's 20 um stretch bar. The figures come from
 the built GDS and signoff's figure capdac_array.area_um2.
 
 The rows are, from the bottom: the ring, the lower half (43 rows), the lower flank, the
-channel (one row without units), the upper flank, the upper half (43 rows) and the ring.
+channel (11 rows without units), the upper flank, the upper half (43 rows) and the ring.
 A unit at active column c, row r of the upper half (rows counted from the channel) pairs
 with column 2 - c, row r of the lower half, so every group of 2 or more units is
 point-symmetric about the array centre, and its centroid offset is 0 pitches in x and y
@@ -163,53 +163,56 @@ top plate. Its ideal share is its unit count times the array's mean unit. The ow
 reads signoff's extracted netlist at tt and fails when a group lies more than 0.1 Cu from
 its share; a weight error of 0.1 Cu is about 0.1 LSB of DNL. It refuses a unit that joins
 a group to another section's top plate, a group whose unit count differs from eq. (2), a
-device that is not a unit and an unreadable card. The mean unit is 6.7237 fF. The figures
+device that is not a unit and an unreadable card. The mean unit is 6.7331 fF. The figures
 are given in the table below, the largest errors first.
 
 | group | units | to all top plates (fF) | share (fF) | error (fF) | error (Cu) |
 |---|---|---|---|---|---|
-| B7_2 | 16 | 107.935 | 107.579 | 0.3557 | 0.0529 |
-| B4_0 | 8 | 53.478 | 53.790 | -0.3115 | -0.0463 |
-| B7_4 | 4 | 27.168 | 26.895 | 0.2729 | 0.0406 |
-| B3_1 | 2 | 13.188 | 13.447 | -0.2597 | -0.0386 |
-| B3_2 | 2 | 13.207 | 13.447 | -0.2407 | -0.0358 |
-| B6_3 | 4 | 27.128 | 26.895 | 0.2328 | 0.0346 |
-| B2_1 | 2 | 13.234 | 13.447 | -0.2129 | -0.0317 |
-| B5_2 | 4 | 27.102 | 26.895 | 0.2072 | 0.0308 |
-| B7_3 | 8 | 53.984 | 53.790 | 0.1947 | 0.0290 |
-| B3_0 | 4 | 26.704 | 26.895 | -0.1904 | -0.0283 |
-| B6_2 | 8 | 53.967 | 53.790 | 0.1769 | 0.0263 |
-| B1 | 2 | 13.300 | 13.447 | -0.1473 | -0.0219 |
-| B6_5 | 2 | 13.595 | 13.447 | 0.1473 | 0.0219 |
-| B6_0 | 32 | 215.017 | 215.159 | -0.1417 | -0.0211 |
-| B7_5 | 2 | 13.580 | 13.447 | 0.1323 | 0.0197 |
-| B5_3 | 2 | 13.578 | 13.447 | 0.1309 | 0.0195 |
-| B7_6 | 2 | 13.321 | 13.447 | -0.1264 | -0.0188 |
-| B2_0 | 2 | 13.321 | 13.447 | -0.1264 | -0.0188 |
-| B6_1 | 16 | 107.697 | 107.579 | 0.1172 | 0.0174 |
-| B7_1 | 32 | 215.049 | 215.159 | -0.1096 | -0.0163 |
-| B6_4 | 2 | 13.552 | 13.447 | 0.1047 | 0.0156 |
-| BC1R | 1 | 6.620 | 6.724 | -0.1038 | -0.0154 |
-| B7_0 | 64 | 430.419 | 430.318 | 0.1009 | 0.0150 |
-| B5_1 | 8 | 53.696 | 53.790 | -0.0939 | -0.0140 |
-| B4_1 | 4 | 26.816 | 26.895 | -0.0785 | -0.0117 |
-| B4_3 | 2 | 13.490 | 13.447 | 0.0428 | 0.0064 |
-| BC1L | 1 | 6.681 | 6.724 | -0.0428 | -0.0064 |
-| B5_0 | 16 | 107.541 | 107.579 | -0.0383 | -0.0057 |
-| B5_4 | 2 | 13.452 | 13.447 | 0.0048 | 0.0007 |
-| B4_2 | 2 | 13.450 | 13.447 | 0.0027 | 0.0004 |
+| B7_0 | 64 | 430.458 | 430.922 | -0.4631 | -0.0688 |
+| B6_0 | 32 | 215.046 | 215.461 | -0.4145 | -0.0616 |
+| B7_5 | 2 | 13.822 | 13.466 | 0.3557 | 0.0528 |
+| B7_4 | 4 | 27.258 | 26.933 | 0.3252 | 0.0483 |
+| B7_1 | 32 | 215.140 | 215.461 | -0.3210 | -0.0477 |
+| B4_0 | 8 | 53.577 | 53.865 | -0.2880 | -0.0428 |
+| B6_3 | 4 | 27.210 | 26.933 | 0.2776 | 0.0412 |
+| B7_2 | 16 | 107.992 | 107.730 | 0.2616 | 0.0388 |
+| B5_2 | 4 | 27.180 | 26.933 | 0.2474 | 0.0367 |
+| B7_3 | 8 | 54.094 | 53.865 | 0.2292 | 0.0340 |
+| B6_5 | 2 | 13.680 | 13.466 | 0.2133 | 0.0317 |
+| B3_1 | 2 | 13.255 | 13.466 | -0.2113 | -0.0314 |
+| B2_1 | 2 | 13.257 | 13.466 | -0.2092 | -0.0311 |
+| B4_1 | 4 | 27.093 | 26.933 | 0.1601 | 0.0238 |
+| B1 | 2 | 13.317 | 13.466 | -0.1496 | -0.0222 |
+| B5_1 | 8 | 53.724 | 53.865 | -0.1407 | -0.0209 |
+| B6_2 | 8 | 54.005 | 53.865 | 0.1394 | 0.0207 |
+| B5_3 | 2 | 13.604 | 13.466 | 0.1377 | 0.0205 |
+| B6_4 | 2 | 13.593 | 13.466 | 0.1270 | 0.0189 |
+| B5_0 | 16 | 107.613 | 107.730 | -0.1172 | -0.0174 |
+| B2_0 | 2 | 13.361 | 13.466 | -0.1048 | -0.0156 |
+| B3_2 | 2 | 13.382 | 13.466 | -0.0846 | -0.0126 |
+| BC1R | 1 | 6.662 | 6.733 | -0.0715 | -0.0106 |
+| B5_4 | 2 | 13.527 | 13.466 | 0.0607 | 0.0090 |
+| B6_1 | 16 | 107.781 | 107.730 | 0.0510 | 0.0076 |
+| B4_3 | 2 | 13.516 | 13.466 | 0.0498 | 0.0074 |
+| B7_6 | 2 | 13.432 | 13.466 | -0.0339 | -0.0050 |
+| B4_2 | 2 | 13.500 | 13.466 | 0.0334 | 0.0050 |
+| BC1L | 1 | 6.703 | 6.733 | -0.0301 | -0.0045 |
+| B3_0 | 4 | 26.903 | 26.933 | -0.0296 | -0.0044 |
 
-Every group lies within 0.053 Cu of its share, the worst being B7_2 at +0.0529 Cu.
+Every group lies within 0.069 Cu of its share, the worst being B7_0 at -0.0688 Cu.
 
-Three changes of the wiring brought the worst error from -0.264 Cu (B7_0) to this
-figure, each run through the same command. Flank units whose two plates were both on
+Three changes of the wiring brought the worst error of the first array from -0.264 Cu
+(B7_0) to +0.053 Cu (B7_2), each run through the same command. Flank units whose two plates were both on
 the crossing top plate put that top plate's Metal5 beside the bottom plates of the first
 row (B1 and B2_0 +0.12 Cu); with their bottom plates on VSS the worst fell to -0.106 Cu
 (B7_0). TopMetal1 between every two neighbours of one top plate, in place of one join
 a band, gives every unit nearly the same TopMetal1 around it (worst +0.043 Cu). Group
 tracks under the plates, clear of the 0.24 um gaps between plate columns and ending
 above their highest unit, then a free slot between the tracks of B7_5 and B7_6 (for
-their drivers' sampling, doc/drivers.md section 5), give the figure above.
+their drivers' sampling, doc/drivers.md section 5), gave +0.053 Cu. The channel of section 4, with the drops of the top plates over the
+group tracks, put 0.04 to 0.35 fF more on every group and took the worst to -0.106 Cu
+(B7_0, whose share rose with the mean unit); the Metal3 shields under the drops brought it
+to the figure above.
 
 The weight was compared at one point with a second simulation. Testbench groupcap
 (`signoff sim signoff/slice.toml groupcap --corner tt`) drives B7_2 of the extracted
@@ -225,12 +228,13 @@ steps, 64 points an LSB. The figures are given in the table below.
 
 | figure | value |
 |---|---|
-| peak DNL | 0.328 LSB |
-| peak INL | 0.278 LSB |
+| peak DNL | 0.375 LSB |
+| peak INL | 0.371 LSB |
 | missing codes | none |
-| samples at which the code falls back | 18 |
+| samples at which the code falls back | 17 |
 
-The wiring alone thus takes 0.33 LSB of the 0.6 LSB DNL bar before any mismatch. The loop
+The wiring alone thus takes 0.38 LSB of the 0.6 LSB DNL bar before any mismatch; the
+array with its one-row channel gave 0.328 and 0.278 LSB. The loop
 leaves out the series switches (their charge at each join and their parasitics), the
 VCM switches, the comparator's offset, noise and input capacitance, and the unit
 mismatch; a group's wiring to another section's top plate counts as if every section
@@ -267,3 +271,70 @@ A section that has not joined keeps its bottom plates at VIN. The edges take 0.1
 The decisions are 00010101010101 for code 63 and 11101010101010 for code 192.
 tests/test_sequence.py holds the order of the edges against the model's drive at every
 step. The DAC that these sources drive is not assembled yet (unbuilt:cell:capdac).
+
+## 9. Assembled DAC
+
+The cell `capdac` (phoslice/cells/capdac.py, templates/capdac.sp.j2) is the whole DAC in
+one column: the array, the 8 VCM switches and the 7 series switches in the array's
+channel, 8 control buffers above the array, the 30 group drivers below it and the
+sampler at the bottom. It is 19.50 x 882.48 um (x -1.75 to 17.75 um), within the
+slice's 20 um, and passes drc, lvs and pex (parasitics = "rc") in `signoff run
+signoff/slice.toml`. The parts are stacked as given in the table below (heights from the
+built GDS).
+
+| part | from y (um) | to y (um) | content |
+|---|---|---|---|
+| sampler | -427.14 | -383.39 | bootstrapped NMOS switch, COL at the bottom edge |
+| group drivers | -382.19 | -5.07 | 30 drivers, grpdrv_64 lowest, the 15 grpdrv_2 nearest the array |
+| track strip | -5.07 | -1.47 | the 30 Metal2 group tracks onto Metal5, 5 jog levels |
+| array | -1.47 | 393.20 | capdac_array with the switches in its channel |
+| control buffers | 398.52 | 454.54 | 4 rows of 2, ctlbuf_4 for Sp7 and the VCM line on top |
+
+The switches are drawn as two device rows in one ptap ring in the channel's switch zone
+(section 4): VCM switches 0 to 3 with Sp1 to Sp3 in the upper row, VCM switches 4 to 7
+with Sp4 to Sp7 in the lower one. The sizes are given in the table below; the VCM
+switches are those of the vcmsw cells.
+
+| switch | joins | W x L (um) | fingers |
+|---|---|---|---|
+| Sp1, Sp2, Sp3 | TOPk-1 to TOPk | 0.15 x 0.13 | 1 |
+| Sp4 | TOP3 to TOP4 | 0.30 x 0.13 | 1 |
+| Sp5 | TOP4 to TOP5 | 0.50 x 0.13 | 1 |
+| Sp6 | TOP5 to TOP6 | 1.00 x 0.13 | 1 |
+| Sp7 | TOP6 to TOP7 | 1.00 x 0.13 | 2 |
+| VCM 0 to 4 | TOPk to VCM | 0.15 x 0.13 | 1 |
+| VCM 5, 6, 7 | TOPk to VCM | 0.25, 0.50, 1.00 x 0.13 | 1 |
+
+Each buffered gate line runs down on Metal4 from its buffer through the upper half of
+the array, under the units' bottom plates and clear of their Metal4 jogs, to the
+switch rows. Each buffer output leaves on Metal5 at an x of its own and meets its line
+through a Metal3 jog in a strip above the array. TOP0's trunk lies between two Metal4
+lines on VSS, so that no gate line runs beside it. On the first draw, with the VCM gate
+line beside TOP0's trunk, TOP0 coupled 3.46 fF to the VCM gate line and 1.23 fF to
+Sp7's (netcap on a C-only extraction of that draw, made outside the repository). With
+the shields it couples 0.14 and 0.26 fF, and 12.93 fF in all (7.21 fF to VSS).
+
+Below the array each group track steps onto Metal5 at 0.48 um pitch, right of the
+drivers' frame lines (VDD, VIN, BOT and VREF on Metal4 at x -1.75 to 2.10 um), and ends
+in the strip above its driver, where a Metal3 jog meets the driver's BOT lane. The
+smallest groups lie nearest the array, so that the weakest drivers see the shortest
+tracks. VIN runs from the sampler through every driver on its frame line, and VDD and
+VSS run the whole height at the cell's two edges.
+
+Every port is labelled on metal in the top cell. The ports are given in the table below.
+
+| port | function |
+|---|---|
+| COL | column line, sampler input |
+| VIN | sampled input, common to every driver's VIN switch |
+| SAMPLE | sampler control, high while tracking |
+| SP1 .. SP7 | series switch controls, high joins the section |
+| VCMSW | VCM switch control, high ties every top plate to VCM |
+| SEL_g, D_g | control of group g's driver: SEL high selects VIN, else D high selects VREF and D low VSS |
+| TOP0 .. TOP7 | top plates, TOP0 to the comparator |
+| VCM, VREF | top-plate reset level and the DAC reference |
+| VDD, VSS | supply and ground |
+
+The wiring figures of this section come from `python3 -m phoslice.bench.netcap
+--join-resistors build/signoff/slice/netlists/capdac.spice TOP0 --to vcmg,spg7,spg1`
+on signoff's extraction.
