@@ -85,7 +85,7 @@ def test_a_folder_without_the_netlist_fails(tmp_path):
 def test_change_is_the_second_path_less_the_first(tmp_path):
     root = folder(tmp_path, {"tt": run_log(values={(63, "R7"): 0.2, (192, "R7"): 0.25})})
     changes = charge.path_change(charge.read_runs(root))
-    assert {(c, s): d for c, s, d, _ in changes}[("tt", "R7")] == pytest.approx(0.05)
+    assert {(c, s): d for c, s, d, _ in changes}[("tt (schematic)", "R7")] == pytest.approx(0.05)
 
 
 def test_residues_of_the_two_paths_mirror():
@@ -102,7 +102,7 @@ def test_slope_and_estimate_by_hand(tmp_path):
     offsets = charge.read_runs(root)
     first = [o for o in offsets if o.step == "B1" and o.code == 63][0]
     assert first.slope_lsb_per_v == pytest.approx(0.04)
-    estimate = {(c, s): e for c, s, _, e in charge.path_change(offsets)}[("tt", "B1")]
+    estimate = {(c, s): e for c, s, _, e in charge.path_change(offsets)}[("tt (schematic)", "B1")]
     assert estimate == pytest.approx(0.04 * -2 * (0.5 - 63.5 / 256))
 
 
@@ -125,7 +125,7 @@ def test_bar_on_the_measured_change(tmp_path, capsys, second, verdict):
     out = tmp_path / "table.csv"
     assert charge.main([str(root), "--run", "signoff sim x", "--out", str(out)]) == 0
     line = capsys.readouterr().out.splitlines()[-2]
-    assert line.startswith("largest measured change") and f"(tt, R6), {verdict} LSB" in line
+    assert line.startswith("largest measured change") and f"(tt (schematic), R6), {verdict} LSB" in line
 
 
 @pytest.mark.parametrize("size, verdict", [(0.0499, "below 0.05"), (0.0501, "not below 0.05")])
@@ -135,7 +135,7 @@ def test_bar_on_the_estimated_change(tmp_path, capsys, size, verdict):
     root = folder(tmp_path, {"tt": run_log(values={("shift", "B1"): shifted})})
     assert charge.main([str(root), "--run", "x", "--out", str(tmp_path / "t.csv")]) == 0
     line = capsys.readouterr().out.splitlines()[-1]
-    assert line.startswith("largest estimated change") and f"(tt, B1), {verdict} LSB" in line
+    assert line.startswith("largest estimated change") and f"(tt (schematic), B1), {verdict} LSB" in line
 
 
 def test_a_missing_shifted_figure_fails(tmp_path):
@@ -186,3 +186,28 @@ def test_a_garbled_table_row_fails(tmp_path, row, message):
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(charge.ChargeError):
         charge.read_table(tmp_path / "none.csv")
+
+
+def test_two_folders_make_one_table(tmp_path, capsys):
+    first = folder(tmp_path / "a", {"tt": run_log()})
+    second = folder(tmp_path / "b", {"tt": run_log(values={(192, "R7"): 0.12})},
+                    netlist="capdac.spice")
+    out = tmp_path / "table.csv"
+    assert charge.main([str(first), str(second), "--run", "one", "--run", "two",
+                        "--out", str(out)]) == 0
+    assert "from one and two;" in out.read_text().splitlines()[0]
+    assert {o.netlist for o in charge.read_table(out)} == {"schematic", "extracted"}
+    assert "(tt, R7)" in capsys.readouterr().out.splitlines()[-2]
+
+
+def test_each_folder_needs_its_run(tmp_path, capsys):
+    root = folder(tmp_path, {"tt": run_log()})
+    assert charge.main([str(root), str(root), "--run", "one", "--out", str(tmp_path / "t")]) == 1
+    assert "2 folders, 1 runs named" in capsys.readouterr().err
+
+
+def test_the_same_run_twice_is_refused(tmp_path, capsys):
+    root = folder(tmp_path, {"tt": run_log()})
+    assert charge.main([str(root), str(root), "--run", "a", "--run", "b",
+                        "--out", str(tmp_path / "t")]) == 1
+    assert "same netlist and corner" in capsys.readouterr().err

@@ -136,16 +136,17 @@ def path_change(offsets: list[Offset]) -> list[tuple[str, str, float, float]]:
     """(corner, step, measured change, estimated change) of the second code's charge
     less the first's. The estimate is the step's slope times the change of the
     residue between the paths, which the held bottom plates do not produce."""
-    table = {(o.corner, o.step, o.code): o for o in offsets}
+    table = {(o.netlist, o.corner, o.step, o.code): o for o in offsets}
     out = []
-    for corner in sorted({o.corner for o in offsets}):
+    for netlist, corner in sorted({(o.netlist, o.corner) for o in offsets}):
+        where = corner if netlist == "extracted" else f"{corner} ({netlist})"
         for step in search.plan(BITS, REDUNDANT):
-            pair = [table.get((corner, step.name, code)) for code in CODES]
+            pair = [table.get((netlist, corner, step.name, code)) for code in CODES]
             if None in pair:
-                raise ChargeError(f"{corner} {step.name}: a path is missing")
+                raise ChargeError(f"{where} {step.name}: a path is missing")
             first, second = pair
             estimate = first.slope_lsb_per_v * (second.residue_mv - first.residue_mv) * 1e-3
-            out.append((corner, step.name, second.charge_lsb - first.charge_lsb, estimate))
+            out.append((where, step.name, second.charge_lsb - first.charge_lsb, estimate))
     return out
 
 
@@ -210,27 +211,35 @@ def read_table(path) -> list[Offset]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="phoslice.bench.charge",
                                      description="Switch-charge offset of every step")
-    parser.add_argument("folder", help="output folder of signoff sim (its --out)")
-    parser.add_argument("--run", required=True, help="the signoff sim command line that ran")
+    parser.add_argument("folder", nargs="+", help="output folder of signoff sim (its --out)")
+    parser.add_argument("--run", required=True, action="append",
+                        help="the signoff sim command line that filled each folder, in order")
     parser.add_argument("--out", required=True, help="CSV to write")
     args = parser.parse_args(argv)
     try:
-        offsets = read_runs(args.folder)
+        if len(args.run) != len(args.folder):
+            raise ChargeError(f"{len(args.folder)} folders, {len(args.run)} runs named")
+        offsets = [offset for folder in args.folder for offset in read_runs(folder)]
+        if len({(o.netlist, o.corner, o.step, o.code) for o in offsets}) != len(offsets):
+            raise ChargeError("two folders hold the same netlist and corner")
         changes = path_change(offsets)
         measured = largest(changes, 2)
         estimated = largest(changes, 3)
     except ChargeError as error:
         print(f"charge: {error}", file=sys.stderr)
         return 1
-    write_table(args.out, offsets, args.run)
+    write_table(args.out, offsets, " and ".join(args.run))
 
-    table = {(o.corner, o.step, o.code): o for o in offsets}
-    print(f"{'corner':<8} {'step':<5} " + " ".join(f"{code:>9}" for code in CODES)
+    table = {}
+    for o in offsets:
+        where = o.corner if o.netlist == "extracted" else f"{o.corner} ({o.netlist})"
+        table[(where, o.step, o.code)] = o
+    print(f"{'corner':<20} {'step':<5} " + " ".join(f"{code:>9}" for code in CODES)
           + f" {'change':>9} {'slope':>9} {'estimate':>9}  (LSB of the whole array, LSB/V)")
-    for corner, step, change, estimate in changes:
-        first = table[(corner, step, CODES[0])]
-        print(f"{corner:<8} {step:<5} "
-              + " ".join(f"{table[(corner, step, code)].charge_lsb:9.4f}" for code in CODES)
+    for where, step, change, estimate in changes:
+        first = table[(where, step, CODES[0])]
+        print(f"{where:<20} {step:<5} "
+              + " ".join(f"{table[(where, step, code)].charge_lsb:9.4f}" for code in CODES)
               + f" {change:9.4f} {first.slope_lsb_per_v:9.4f} {estimate:9.4f}")
     for what, (corner, step, *pair), column in (("measured", measured, 0),
                                                 ("estimated", estimated, 1)):
