@@ -63,9 +63,9 @@ The folders are listed below.
 | phoslice/cells | cells of the slice: the assembled DAC (capdac), sampler, group drivers (grpdrv), VCM switches, control buffers |
 | phoslice/model | behavioural model of the reference's redundant JS search |
 | phoslice/checks | own layout checks (dummy units, guard-ring closure) |
-| phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating) and the control sequence of a conversion |
+| phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating, switch charge of every step), the control sequence of a conversion and the generator of the assembled DAC's testbenches |
 | templates | Jinja2 SPICE templates of every cell |
-| benches | ngspice testbenches in signoff's form |
+| benches | ngspice testbenches in signoff's form; capdac_*.sp are written by `python3 -m phoslice.bench.decks` |
 | signoff | slice.toml, slice.limits.toml (locked copy), pending |
 | doc | review table (design_review.rst), cell reports, model reports |
 | tests | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
