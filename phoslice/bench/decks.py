@@ -141,6 +141,10 @@ SUPPLIES = f"""\
 * ground lets it run; its picoamperes move no figure of this bench.
 .option rshunt=1e12
 
+* KLU solves the extracted netlist of capdac, with its ten thousand resistors, about
+* seven times faster than ngspice's default solver.
+.option klu
+
 Vdd vdd 0 {{vdd}}
 Vref vr 0 {{vref}}
 Vlsb lsb 0 {{vref / 256}}
