@@ -362,10 +362,10 @@ below.
 | testbench | conversions | simulated (ns) | corners run | wall time, schematic (s) |
 |---|---|---|---|---|
 | capdac_join | 63, 127, 128, 192, then the driver steps | 3781 | all seven | 990 |
-| capdac_charge | 63, 192, 63 at VCM + 50 mV | 2821 | tt, ss_cold, ff_hot | 173 |
-| capdac_reset | 255, 0 | 1889 | tt, ss_cold, ff_cold | 155 |
+| capdac_charge | 63, 192, 63 at VCM + 50 mV | 2821 | tt, ss_cold, ff_hot | 144 |
+| capdac_reset | 255, 0 | 1889 | tt, ss_cold, ff_cold | 121 |
 | capdac_sampling | 255, 0, 255 | 2837 | ss_cold, ff_hot | 104 |
-| capdac_energy | 63, 192 | 1888.5 | tt, ss_cold, ff_hot | 146 |
+| capdac_energy | 63, 192 | 1888.5 | tt, ss_cold, ff_hot | 133 |
 
 ## 11. Worst join and driver steps
 
@@ -437,17 +437,17 @@ on the path of code 63 are given in the table below, in LSB of the whole array.
 | B1 | Sp1 closes | 0.0237 | 0.0174 | 0.0312 |
 | R2 | Sp2 closes | 0.0258 | 0.0194 | 0.0346 |
 | B2 | none | -0.0005 | -0.0005 | -0.0006 |
-| R3 | Sp3 closes | 0.0389 | 0.0290 | 0.0520 |
-| B3 | none | -0.0006 | -0.0006 | -0.0006 |
+| R3 | Sp3 closes | 0.0389 | 0.0291 | 0.0520 |
+| B3 | none | -0.0005 | -0.0005 | -0.0006 |
 | R4 | Sp4 closes | 0.0768 | 0.0579 | 0.1017 |
-| B4 | none | -0.0005 | -0.0007 | -0.0005 |
+| B4 | none | -0.0005 | -0.0006 | -0.0004 |
 | R5 | Sp5 closes | 0.1333 | 0.1011 | 0.1758 |
 | B5 | none | -0.0005 | -0.0008 | -0.0002 |
 | R6 | Sp6 closes | 0.2677 | 0.2037 | 0.3517 |
-| B6 | none | -0.0004 | -0.0011 | 0.0003 |
+| B6 | none | -0.0004 | -0.0010 | 0.0003 |
 | R7 | Sp7 closes | 0.5392 | 0.4101 | 0.7084 |
-| B7 | none | -0.0003 | -0.0014 | 0.0012 |
-| all steps | | 0.7842 | 0.5923 | 1.0493 |
+| B7 | none | -0.0004 | -0.0014 | 0.0012 |
+| all steps | | 0.7842 | 0.5924 | 1.0493 |
 | TOP0 after B7 (mV) | | 3.064 | 2.315 | 4.099 |
 
 A closing NMOS draws its channel from the top plates and couples its rising gate onto
@@ -460,10 +460,10 @@ The path of code 192 gives the same figures within 0.0016 LSB (ff_hot, B0) at ev
 step and corner, which is below 0.05 LSB. With the bottom plates held, though, the top
 plates sit near VCM at every join on both paths, while in a conversion the joined plates
 sit at the step's residue. A third conversion, code 63 with VCM 50 mV higher, gives each
-step's slope against the level of the top plates: -0.258 LSB/V for Sp7 at tt, -0.225 at
+step's slope against the level of the top plates: -0.259 LSB/V for Sp7 at tt, -0.225 at
 ss_cold and -0.318 at ff_hot. Times the change of the model's residue between the two
 paths before each step (at most 504 mV, before B1), the slope estimates a change with
-the path of at most 0.0081 LSB (ff_hot, B1). Both figures are below 0.05 LSB.
+the path of at most 0.0082 LSB (ff_hot, B1). Both figures are below 0.05 LSB.
 
 The command
 
@@ -541,16 +541,16 @@ are given in the table below, in fJ.
 
 | corner | unit (fF) | code | VREF | VDD | VCM | total | model, VREF | VREF / model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.321 | 63 | 363.5 | 650.1 | -0.2 | 1013.5 | 336.6 | 1.080 |
+| tt | 6.321 | 63 | 366.8 | 649.8 | -0.1 | 1016.5 | 336.6 | 1.090 |
 | tt | 6.321 | 192 | 329.0 | 666.6 | -1.3 | 994.3 | 336.6 | 0.977 |
-| ss_cold | 6.920 | 63 | 395.1 | 508.9 | -0.1 | 904.0 | 368.5 | 1.072 |
+| ss_cold | 6.920 | 63 | 397.8 | 508.1 | -0.1 | 905.9 | 368.5 | 1.080 |
 | ss_cold | 6.920 | 192 | 365.3 | 501.2 | -0.3 | 866.2 | 368.5 | 0.991 |
-| ff_hot | 5.714 | 63 | 335.8 | 1070.8 | 0.5 | 1407.1 | 304.3 | 1.103 |
+| ff_hot | 5.714 | 63 | 335.0 | 1071.8 | 0.5 | 1407.4 | 304.3 | 1.101 |
 | ff_hot | 5.714 | 192 | 300.8 | 1098.6 | -1.4 | 1398.0 | 304.3 | 0.989 |
 
-At tt the VREF energy lies 8.0 % above the model at code 63 and 2.3 % below it at code
+At tt the VREF energy lies 9.0 % above the model at code 63 and 2.3 % below it at code
 192, within the 20 % of the comparison. The model gives both codes the same energy,
-while the simulation draws 35 fJ more at code 63. The drivers' own drain capacitance on
+while the simulation draws 38 fJ more at code 63. The drivers' own drain capacitance on
 each bottom plate and their cross-conduction are not in the model (Group drivers, VCM
 switches and control buffers, section 3). VDD gives 0.5 to 1.1 pJ a conversion, through
 the 30 drivers' logic, the 8 control buffers and the sampler's boost, and it is the
