@@ -247,14 +247,18 @@ def capdac_join() -> str:
 CHARGE_CODES = (63, 192)
 SHIFT_V      = 0.05     # VCM of the third conversion, above its own level
 SHIFTED      = "shift"
+CHARGE_LEAD  = 80.0     # reset state that holds the VCM step of the capacitance reading
+VCM_STEP     = (10.0, 45.0)
 
 
 def capdac_charge() -> str:
     codes = CHARGE_CODES + (CHARGE_CODES[0],)
-    events, conversions = timeline(codes)
+    events, conversions = timeline(codes, lead=CHARGE_LEAD)
     events = held_at_vin(events)
     stop = conversions[-1].end - 1.0
     moved = conversions[-2].done + HOLD_NS
+    step_in = conversions[0].done + HOLD_NS
+    up, down = VCM_STEP
     labels = [str(code) for code in CHARGE_CODES] + [SHIFTED]
 
     text = header("capdac_charge", "top-plate offset of every step, bottom plates held",
@@ -270,10 +274,18 @@ def capdac_charge() -> str:
 * With the bottom plates held, every top plate sits near VCM at each join, whatever
 * the path. A third conversion, code {CHARGE_CODES[0]} again with VCM {SHIFT_V * 1e3:g} mV higher, gives how each
 * step's charge follows the level of the top plates.
+*
+* The sum counts the units alone. The wiring and the flank loads of the extracted top
+* plates hold charge as well, so two readings scale the offset after B7 to the input.
+* A {SHIFT_V * 1e3:g} mV step of VCM in the reset state, every switch closed, gives the top plates'
+* whole capacitance, and the step of the held VIN line between the first two codes
+* gives their capacitance to the bottom plates.
 """
     text += SUPPLIES
-    text += (f"Vcm vcm 0 pwl(0 {{vcm}} {moved:g}n {{vcm}} {moved + seq.EDGE_NS:g}n "
-             f"{{vcm + {SHIFT_V:g}}})\n")
+    shifted = f"{{vcm + {SHIFT_V:g}}}"
+    text += (f"Vcm vcm 0 pwl(0 {{vcm}} {up:g}n {{vcm}} {up + seq.EDGE_NS:g}n {shifted} "
+             f"{down:g}n {shifted} {down + seq.EDGE_NS:g}n {{vcm}} "
+             f"{moved:g}n {{vcm}} {moved + seq.EDGE_NS:g}n {shifted})\n")
     text += input_source("Vin", "vin", conversions)
     text += section("Control lines")
     text += f"* from {seq.__name__} as composed by {COMMAND}, every SEL held high\n"
@@ -302,6 +314,28 @@ def capdac_charge() -> str:
             previous = name
         text += (f"let total = (q_{label}_{previous} - q_{label}_ref) / vref\n"
                  f'echo "charge_{label}_total_lsb = $&total"\n')
+
+    end_up = down - 1.0
+    end_down = conversions[0].start - 1.0
+    text += f"""\
+meas tran q_up integ i(Vcm) from={up - 1.0:g}n to={end_up:g}n
+meas tran q_down integ i(Vcm) from={end_up:g}n to={end_down:g}n
+meas tran q_in integ i(Vcm) from={step_in - 1.0:g}n to={step_in + 40.0:g}n
+meas tran vin_before find v(vin) at={step_in - 1.0:g}n
+meas tran vin_after find v(vin) at={step_in + 40.0:g}n
+let top_f = (abs(q_up) + abs(q_down)) / 2 / {SHIFT_V:g}
+let units_f = abs(q_in) / abs(vin_after - vin_before)
+let top_pf = top_f * 1e12
+let units_pf = units_f * 1e12
+let scale = top_f / units_f
+echo "top_capacitance_pf = $&top_pf"
+echo "units_capacitance_pf = $&units_pf"
+echo "top_to_units = $&scale"
+"""
+    last = step_name(conversions[0].steps[-1])
+    for code in CHARGE_CODES:
+        text += (f"let offset = (v_top0_{code}_{last} - v_top0_{code}_ref) * scale / (vref / 256)\n"
+                 f'echo "offset_{code}_lsb = $&offset"\n')
     text += ".endc\n.end\n"
     return text
 
