@@ -107,3 +107,15 @@ def test_track_spans_its_strips_and_targets(magic_on_path):
     assert track.x1 == pytest.approx(10.0 + packed.END)
     assert track.x0 <= min(pad.rect.cx for pad in row.strips[key]) - packed.END + 1e-9
     assert track.y >= max(row.ceilings) + packed.CLEAR - 1e-9
+
+
+def test_tracks_kept_apart_leave_the_extra_gap(frames):
+    for frame in frames.values():
+        for row, _ in frame.rows:
+            for (side, net, _), track in row.tracks.items():
+                for (other_side, other, _), other_track in row.tracks.items():
+                    if side != other_side or frozenset((net, other)) not in grpdrv.APART:
+                        continue
+                    if min(track.x1, other_track.x1) > max(track.x0, other_track.x0):
+                        assert abs(track.y - other_track.y) >= (
+                            packed.PITCH + packed.APART_GAP - 1e-9), (net, other)

@@ -41,8 +41,14 @@ RING_GAP  = 0.05    # packed row box to the ring band
 DIFF_GAP  = 0.40    # device diffusion to the ring band
 M4_SPACE  = 0.30    # lane to a frame line (Mn.b 0.21)
 PSD_ENC   = 0.03    # pSD that Magic writes beyond a ptap ring (pSD.c1)
+
+# NG rises as SEL falls, while only the long hold PMOS, turning off, keeps SELP at VDD.
+# With their tracks side by side SELP rose 0.28 V past VDD at ff (grpdrv_ratings), so
+# their tracks keep packed.APART_GAP more space and their lanes a free slot.
+APART = frozenset({frozenset(("NG", "SELP"))})
 LANE_REACH = 1.50   # farthest a lane is tried beyond the pads it joins
 TRACK_COST = 0.02   # height in um that one um of track is worth
+APART_COST = 0.05   # height in um that one um of an APART pair side by side is worth
 
 L_MIN   = 0.13
 LOGIC_N = 0.15          # logic NMOS, every finger
@@ -242,11 +248,29 @@ def assign_lanes(spans: dict[str, list[tuple[float, float]]], order: list[str]) 
     slots = lane_slots()
     lanes: dict[str, float] = {}
     for net in order:
-        free = [x for x in slots if x not in lanes.values()]
+        free = [x for x in slots if x not in lanes.values()
+                and lanes_apart(dict(lanes, **{net: x}))]
         if not free:
             raise ValueError(f"no Metal4 lane left for {net}")
         lanes[net] = min(free, key=lambda x: sum(max(a - x, 0.0, x - b) for a, b in spans[net]))
     return lanes
+
+
+def side_by_side(row: PackedRow) -> float:
+    """Length over which tracks of an APART pair run on the same side of a row, um."""
+    length = 0.0
+    for (side, net, _), track in row.tracks.items():
+        for (other_side, other, _), other_track in row.tracks.items():
+            if side == other_side and frozenset((net, other)) in APART and net < other:
+                length += max(0.0, min(track.x1, other_track.x1) - max(track.x0, other_track.x0))
+    return length
+
+
+def lanes_apart(lanes: dict) -> bool:
+    """Lanes of each APART pair keep a free slot between them."""
+    return all(abs(lanes[one] - lanes[two]) > LANE_P + 1e-6
+               for one, two in (tuple(pair) for pair in APART)
+               if one in lanes and two in lanes)
 
 
 def tie_x(kind: str, side: str) -> float:
@@ -310,12 +334,13 @@ def plan(rows, keys, lanes: dict, escapes: list, splits: list | None = None) -> 
         for split, specs, drops, sinks in row_options(row, kind, found, lanes, escape,
                                                       splits[index] if splits else None,
                                                       lowest):
-            row.plan(specs, drops, sinks)
-            trial = row.box().h + TRACK_COST * sum(track.x1 - track.x0
-                                                   for track in row.tracks.values())
+            row.plan(specs, drops, sinks, APART)
+            trial = (row.box().h + TRACK_COST * sum(track.x1 - track.x0
+                                                    for track in row.tracks.values())
+                     + APART_COST * side_by_side(row))
             if best is None or trial < best[0] - 1e-9:
                 best = (trial, split, specs, drops, sinks)
-        row.plan(*best[2:])
+        row.plan(*best[2:], APART)
         cost += best[0]
         chosen.append(best[1])
     return cost, chosen
@@ -342,6 +367,7 @@ def best_lanes(rows, keys, spans: dict, escapes: list) -> dict[str, float]:
                            if x not in lanes.values() and low <= x <= high]
                 trials += [dict(lanes, **{net: lanes[other], other: lanes[net]})
                            for other in sorted(lanes) if other > net]
+            trials = [trial for trial in trials if lanes_apart(trial)]
             scored = [(plan(rows, keys, trial, escapes, splits)[0], trial) for trial in trials]
             trial_cost, trial = min(scored, key=lambda item: item[0], default=(cost, lanes))
             if trial_cost >= cost - 1e-6:

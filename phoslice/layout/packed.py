@@ -19,6 +19,7 @@ CLEAR     = 0.20   # pads and diffusion to the nearest track centre
 M2_SPACE  = 0.21   # Mn.b
 M2_LENGTH = 0.75   # least length of a pad with its strip, for Mn.d 0.144 um2
 BRIDGE_H  = 0.20   # least common height of two pads joined on Metal2
+APART_GAP = 0.45   # more space between the tracks of two nets kept apart
 ORDERS_UP_TO = 4   # tracks on one side up to which every stacking order is tried
 DROP_REACH = 0.40  # farthest a Via3 stands beside the pad it serves
 DROP_INSET = 0.15  # Via3 centre inside the edge of its Metal4 line
@@ -199,14 +200,16 @@ class PackedRow:
                 return Drop(pad, magic.snap(x))
         return None
 
-    def plan(self, specs: list["Spec"], drops: list["Drop"] = (), sinks: list[Pad] = ()) -> None:
+    def plan(self, specs: list["Spec"], drops: list["Drop"] = (), sinks: list[Pad] = (),
+             apart: frozenset = frozenset()) -> None:
         """Lay one track for each spec, clear of the Metal3 of the drops. Each sink is a
-        drain or source pad whose strip runs down past the tracks to the ring."""
+        drain or source pad whose strip runs down past the tracks to the ring. Tracks of
+        two nets paired in apart keep APART_GAP more space between them."""
         signature = (tuple((spec.key, tuple(tuple(id(pad) for pad in group)
                                             for group in spec.groups), tuple(spec.targets))
                            for spec in specs)
                      + tuple((id(drop.pad), drop.x) for drop in drops)
-                     + tuple(id(pad) for pad in sinks))
+                     + tuple(id(pad) for pad in sinks) + (apart,))
         if signature in self.plans:
             self.tracks, self.strips, self.drops, self.sinks = self.plans[signature]
             return
@@ -240,7 +243,7 @@ class PackedRow:
                 orders += [list(order) for order in permutations(keys)]
             best = None
             for order in orders:
-                heights = self._stack(order, side)
+                heights = self._stack(order, side, apart)
                 depth = (max(-y for y in heights.values()) if side == "b"
                          else max(heights.values())) if heights else 0.0
                 if best is None or depth < best[0] - 1e-9:
@@ -257,17 +260,21 @@ class PackedRow:
             return min(self.floors[k] for k in under) - CLEAR if under else -CLEAR
         return max(self.ceilings[k] for k in under) + CLEAR if under else CLEAR
 
-    def _stack(self, order, side: str) -> dict:
+    def _stack(self, order, side: str, apart: frozenset = frozenset()) -> dict:
         """Each track in turn at its limit, or moved off the row past every track or drop
         Metal3 that it would come too near."""
         heights: dict = {}
         half, space = TRACK_W / 2, SPACING
-        placed = [(r.x0, r.y0, r.x1, r.y1) for r in (drop.rect for drop in self.drops)]
+        placed = [(r.x0, r.y0, r.x1, r.y1, drop.pad.net)
+                  for drop, r in ((drop, drop.rect) for drop in self.drops)]
         for key in order:
             track = self.tracks[key]
             y = self._limits[key]
-            blocked = [(p[1] - half - space, p[3] + half + space) for p in placed
-                       if track.x0 - p[2] < space - 1e-6 and p[0] - track.x1 < space - 1e-6]
+            blocked = []
+            for p in placed:
+                if track.x0 - p[2] < space - 1e-6 and p[0] - track.x1 < space - 1e-6:
+                    extra = APART_GAP if frozenset((key[1], p[4])) in apart else 0.0
+                    blocked.append((p[1] - half - space - extra, p[3] + half + space + extra))
             moved = True
             while moved:
                 moved = False
@@ -277,7 +284,7 @@ class PackedRow:
                         moved = True
             y = (math.floor if side == "b" else math.ceil)(round(y / magic.GRID, 6)) * magic.GRID
             heights[key] = round(y, 4)
-            placed.append((track.x0, y - half, track.x1, y + half))
+            placed.append((track.x0, y - half, track.x1, y + half, key[1]))
         return heights
 
     # ---- Drawing -------------------------------------------------------------
