@@ -32,23 +32,23 @@ FRAME = {
     "VREF": ( 1.50,  2.10),
     "VSS":  (17.15, 17.75),
 }
-LINES     = ("VDD", "VIN", "VREF", "VSS")   # full height
-QUIET     = ("VIN", "BOT")
-QUIET_GAP = 2.00    # quiet lane edge to any logic lane edge, against their coupling
-EDGE_LOW  = 0.25    # bbox bottom to the ptap ring, NW.f 0.24 to the driver below
-PACK_GAP  = 0.25    # box to box between packed rows of one well (Mn.b 0.21)
-RING_GAP  = 0.05    # packed row box to the ring band
-DIFF_GAP  = 0.40    # device diffusion to the ring band
-M4_SPACE  = 0.30    # lane to a frame line (Mn.b 0.21)
-PSD_ENC   = 0.03    # pSD that Magic writes beyond a ptap ring (pSD.c1)
-
-# NG rises as SEL falls, while only the long hold PMOS, turning off, keeps SELP at VDD.
-# With their tracks side by side SELP rose 0.28 V past VDD at ff (grpdrv_ratings), so
-# their tracks keep packed.APART_GAP more space and their lanes a free slot.
-APART = frozenset({frozenset(("NG", "SELP"))})
+LINES      = ("VDD", "VIN", "VREF", "VSS")   # full height
+QUIET      = ("VIN", "BOT")
+QUIET_GAP  = 2.00   # quiet lane edge to any logic lane edge, against their coupling
+EDGE_LOW   = 0.25   # bbox bottom to the ptap ring, NW.f 0.24 to the driver below
+PACK_GAP   = 0.25   # box to box between packed rows of one well (Mn.b 0.21)
+RING_GAP   = 0.05   # packed row box to the ring band
+DIFF_GAP   = 0.40   # device diffusion to the ring band
+M4_SPACE   = 0.30   # lane to a frame line (Mn.b 0.21)
+PSD_ENC    = 0.03   # pSD that Magic writes beyond a ptap ring (pSD.c1)
 LANE_REACH = 1.50   # farthest a lane is tried beyond the pads it joins
 TRACK_COST = 0.02   # height in um that one um of track is worth
 APART_COST = 0.05   # height in um that one um of an APART pair side by side is worth
+
+# NG rises as SEL falls, while only the long hold PMOS, turning off, keeps SELP at VDD.
+# With their tracks side by side SELP rose 0.29 V past VDD at ff (grpdrv_ratings), so
+# their tracks keep packed.APART_GAP more space and their lanes a free slot.
+APART = frozenset({frozenset(("NG", "SELP"))})
 
 L_MIN   = 0.13
 LOGIC_N = 0.15          # logic NMOS, every finger
@@ -57,7 +57,7 @@ L_UP    = 0.20          # output PMOS, against its leakage from VREF at VDD 1.08
 L_PASS  = 0.26          # VIN switch PMOS, see the sizes
 HOLD_P  = (0.20, 1.0)   # SELP pull-up, W x L (0.15 um at this length breaks Cnt.b)
 STACK   = 4             # series NMOS in each pull-down that is off in power-down
-PORTS   = ("SEL", "D")     # logic ports, labelled where they leave at the right edge
+PORTS   = ("SEL", "D")  # logic ports, labelled where they leave at the right edge
 
 # The lane search takes seconds a driver, so each frame is planned once a process
 _FRAMES: dict = {}

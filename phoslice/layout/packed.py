@@ -12,19 +12,19 @@ from phoslice.layout import magic
 from phoslice.layout.magic import Cell, Rect, centred
 from phoslice.layout.row import MIN_TRACK, SPACE, STRIP_W, TRACK_W, VIA, Track, Unit, probe
 
-END       = 0.15   # track end beyond its outermost via centre (Mn.c1 0.05 on the cut)
-PITCH     = 0.45   # least centre distance of two tracks that overlap (Mn.a + Mn.b)
-SPACING   = 0.25   # least gap between two tracks on one line (Mn.b 0.21)
-CLEAR     = 0.20   # pads and diffusion to the nearest track centre
-M2_SPACE  = 0.21   # Mn.b
-M2_LENGTH = 0.75   # least length of a pad with its strip, for Mn.d 0.144 um2
-BRIDGE_H  = 0.20   # least common height of two pads joined on Metal2
-APART_GAP = 0.45   # more space between the tracks of two nets kept apart
-ORDERS_UP_TO = 4   # tracks on one side up to which every stacking order is tried
-DROP_REACH = 0.40  # farthest a Via3 stands beside the pad it serves
-DROP_INSET = 0.15  # Via3 centre inside the edge of its Metal4 line
-DROP_H     = 0.30  # Metal3 of a drop
-DROP_LENGTH = 0.50 # Metal3 of a drop, for Mn.d 0.144 um2, drawn out towards its line
+END         = 0.15   # track end beyond its outermost via centre (Mn.c1 0.05 on the cut)
+PITCH       = 0.45   # least centre distance of two tracks that overlap (Mn.a + Mn.b)
+SPACING     = 0.25   # least gap between two tracks on one line (Mn.b 0.21)
+CLEAR       = 0.20   # pads and diffusion to the nearest track centre
+M2_SPACE    = 0.21   # Mn.b
+M2_LENGTH   = 0.75   # least length of a pad with its strip, for Mn.d 0.144 um2
+BRIDGE_H    = 0.20   # least common height of two pads bridged at that height
+APART_GAP   = 0.45   # more space between the tracks of two nets kept apart
+ORDERS_UP   = 4      # tracks on one side up to which every stacking order is tried
+DROP_REACH  = 0.40   # farthest a Via3 stands beside the pad it serves
+DROP_INSET  = 0.15   # Via3 centre inside the edge of its Metal4 line
+DROP_H      = 0.30   # Metal3 of a drop
+DROP_LENGTH = 0.50   # Metal3 of a drop, for Mn.d 0.144 um2, drawn out towards its line
 
 
 # ---- Pads --------------------------------------------------------------------
@@ -34,7 +34,6 @@ class Pad:
     net: str
     side: str      # "b" for drain and source, "t" for the gate
     rect: Rect     # Metal2, in row coordinates
-    unit: int
 
 
 def _gap(a: Rect, b: Rect) -> float:
@@ -83,9 +82,9 @@ class Drop:
 # Units sit side by side as in Row. Facing pads of two neighbours on one net, and the
 # gate pads of two neighbours on one gate, are joined by a Metal2 bridge at pad height
 # (over both pads where their heights differ), so a node inside a series stack needs no
-# track at all. Each track that remains spans
-# only its strips and the points it must reach (lanes, rings), and is placed at the
-# highest free height under the units it passes (gate tracks at the lowest above).
+# track at all. Each track that remains spans only its strips and the points it must
+# reach (lanes, rings), and is placed at the highest free height under the units it
+# passes (gate tracks at the lowest above).
 
 @dataclass
 class PackedRow:
@@ -94,8 +93,8 @@ class PackedRow:
     gaps: dict = field(default_factory=dict)       # unit index -> extra space before it
     pads: list[Pad] = field(default_factory=list)
     bridges: list[Rect] = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)     # (side, net) -> Track
-    strips: dict = field(default_factory=dict)     # (side, net) -> [Pad]
+    tracks: dict = field(default_factory=dict)     # (side, net, tag) -> Track
+    strips: dict = field(default_factory=dict)     # (side, net, tag) -> [Pad]
     dy: float = 0.0                                # row offset once drawn
 
     def __post_init__(self):
@@ -113,7 +112,7 @@ class PackedRow:
                                         ("G", unit.g, "t")):
                 pad = geometry.pads[terminal]
                 self.pads.append(Pad(net, side, Rect(dx + pad.x0, dy + pad.y0,
-                                                     dx + pad.x1, dy + pad.y1), index))
+                                                     dx + pad.x1, dy + pad.y1)))
             x = dx + geometry.diff.x1 + SPACE
         self.boxes = [self.unit_box(k) for k in range(len(self.units))]
         self.floors = [self.unit_floor(k) for k in range(len(self.units))]
@@ -239,7 +238,7 @@ class PackedRow:
             keys = [key for key in self.tracks if key[0] == side]
             orders = [sorted(keys, key=lambda k: -(self.tracks[k].x1 - self.tracks[k].x0)),
                       sorted(keys, key=lambda k: self.tracks[k].x0)]
-            if len(keys) <= ORDERS_UP_TO:
+            if len(keys) <= ORDERS_UP:
                 orders += [list(order) for order in permutations(keys)]
             best = None
             for order in orders:
