@@ -58,7 +58,7 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| phoslice/layout | Magic Tcl writer and runner, device rows, SPICE rendering, the PDK's rule values |
+| phoslice/layout | Magic Tcl writer and runner, device rows, packed device rows, SPICE rendering, the PDK's rule values |
 | phoslice/primitives | mim_array (MIM unit, JS capacitor array), mirror, diffpair, tgate, guardring |
 | phoslice/cells | cells of the slice: sampler, group drivers (grpdrv), VCM switches, control buffers |
 | phoslice/model | behavioural model of the reference's redundant JS search |

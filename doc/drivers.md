@@ -27,21 +27,84 @@ stacks use L 0.13 um.
 The sizes are listed in the table below (W um x fingers, or W um x devices in series
 for the VIN switch NMOS). Groups of 1 and 2 units take grpdrv_2.
 
-The vertical lanes of VIN and BOT run outermost, 2 um (QUIET_GAP) beyond the lanes of
-SEL and its inverted copies, so that no logic lane runs beside them. In the first layout
-the select lines ran beside VIN and BOT and loaded the VIN line while sampling
-(doc/sampler.md section 5). The coupling of grpdrv_64 to the select lines is now 0.3 fF
-on VIN and 0.2 fF on BOT (netcap on the extracted cell, against 3.9 and 4.8 fF before),
-for 1.5 um more width.
-
 | cell | groups | output PMOS | output NMOS | VIN switch PMOS | VIN switch NMOS | size (um) |
 |---|---|---|---|---|---|---|
-| grpdrv_2 | 15 | 0.30 x 1 | 0.15 x 1 | 0.50 x 1 | 0.30, 2 in series | 22.25 x 31.22 |
-| grpdrv_4 | 5 | 0.30 x 1 | 0.15 x 1 | 1.00 x 1 | 0.30, 2 in series | 22.25 x 31.04 |
-| grpdrv_8 | 4 | 0.30 x 1 | 0.15 x 1 | 1.00 x 1 | 0.30 | 21.16 x 30.54 |
-| grpdrv_16 | 3 | 0.50 x 1 | 0.15 x 1 | 1.00 x 2 | 0.40 | 21.17 x 30.82 |
-| grpdrv_32 | 2 | 1.00 x 1 | 0.30 x 1 | 2.00 x 2 | 0.65 | 21.17 x 31.45 |
-| grpdrv_64 | 1 | 1.00 x 2 | 0.60 x 1 | 2.00 x 4 | 1.00 | 24.95 x 31.47 |
+| grpdrv_2 | 15 | 0.30 x 1 | 0.15 x 1 | 0.50 x 1 | 0.30, 2 in series | 19.50 x 11.69 |
+| grpdrv_4 | 5 | 0.30 x 1 | 0.15 x 1 | 1.00 x 1 | 0.30, 2 in series | 19.50 x 11.64 |
+| grpdrv_8 | 4 | 0.30 x 1 | 0.15 x 1 | 1.00 x 1 | 0.30 | 19.50 x 11.64 |
+| grpdrv_16 | 3 | 0.50 x 1 | 0.15 x 1 | 1.00 x 2 | 0.40 | 19.50 x 12.34 |
+| grpdrv_32 | 2 | 1.00 x 1 | 0.30 x 1 | 2.00 x 2 | 0.65 | 19.50 x 12.98 |
+| grpdrv_64 | 1 | 1.00 x 2 | 0.60 x 1 | 2.00 x 4 | 1.00 | 19.50 x 12.74 |
+
+### 1.1 Frame
+
+Every size is drawn to one frame, so that the 30 drivers stack by abutment below the
+array within the slice's width. The frame is held once in phoslice/cells/grpdrv.py
+(FRAME, X_RANGE) and every size is built from it. The bounding box spans x -1.75 to
+17.75 um and starts at y 0. Its Metal4 lines are listed in the table below, in cell
+coordinates.
+
+| net | x (um) | extent | label |
+|---|---|---|---|
+| VDD | -1.75 to -1.15 | bottom edge to top edge, via stacks onto the ntap ring | port on Metal4 |
+| VIN | -0.60 to -0.20 | bottom edge to top edge | port on Metal4 |
+| BOT | 0.45 to 0.85 | lowest BOT connection to the top edge | port on Metal4 |
+| VREF | 1.50 to 2.10 | bottom edge to top edge | port on Metal4 |
+| VSS | 17.15 to 17.75 | bottom edge to top edge, via stacks onto the ptap ring | port on Metal4 |
+
+At the top edge BOT is 0.65 um from the VIN and VREF lines, its nearest Metal4. SEL and
+D are labelled on Metal3 where their tracks end at the right edge, under the VSS line.
+No shape lies on Via4, Metal5 or above, because the other drivers' bottom-plate tracks
+cross the cell on Metal5. The ptap ring starts 0.25 um above the bottom edge and the
+NWell of the ntap ring ends at the top edge, so a driver's NWell keeps 0.25 um from the
+substrate tie of the driver above (NW.f 0.24). A stack of all six sizes in one GDS was
+checked once with the kit's KLayout deck, outside CI, and is clean.
+
+### 1.2 Layout
+
+The cell has three device rows. In the ptap ring the lower row holds the NAND and SELP
+pull-downs and the upper row the VIN switch NMOS, the output NMOS and the NOR
+pull-downs. Every PMOS sits in one row in the ntap ring. The VIN switch and output
+devices are placed at the left, under the VIN, BOT and VREF lines, and the logic at the
+right. The rows are packed rows (phoslice/layout/packed.py): neighbouring pads on one
+net are joined on Metal2, so the inner nodes of the stacks need no track, and each
+remaining Metal3 track is laid at the nearest free height beside the devices it
+passes. A pad under the VIN, BOT or VREF line is joined straight up to it by a via
+stack. Each net on more than one track (SEL, SELN, SELP, D, PG, NG) has a Metal4 lane,
+and a search places the lanes for the least height first and the least track second.
+
+The logic lanes keep 2 um (QUIET_GAP, edge to edge) from the VIN and BOT lanes, so no
+logic lane runs beside them (Design review, finding S4). The coupling of each size to
+the select lines (SEL, SELN, SELP) and the whole wiring capacitance of VIN and BOT are
+given in the table below (netcap on the extracted cells of `signoff run
+signoff/slice.toml --only drc,lvs,pex`). A quarter to a half of each wiring figure is
+VIN to BOT, which sampling does not see, because BOT follows VIN then.
+
+| cell | VIN to select lines (fF) | BOT to select lines (fF) | VIN wiring (fF) | BOT wiring (fF) |
+|---|---|---|---|---|
+| grpdrv_2 | 0.079 | 0.160 | 2.81 | 2.49 |
+| grpdrv_4 | 0.093 | 0.178 | 2.87 | 2.61 |
+| grpdrv_8 | 0.139 | 0.162 | 2.92 | 2.69 |
+| grpdrv_16 | 0.205 | 0.311 | 4.24 | 3.86 |
+| grpdrv_32 | 0.267 | 0.313 | 4.75 | 4.50 |
+| grpdrv_64 | 0.674 | 0.631 | 6.71 | 6.52 |
+
+Over the 30 drivers the VIN line carries 4.0 fF to the select lines and 97 fF of wiring
+in all, against 3.7 fF and 397 fF with the previous layout (netcap on its extracted
+cells). On grpdrv_64 the coupling to the select lines is the largest, mostly to SELN,
+the gate of its four VIN switch PMOS (0.67 fF on VIN, 0.39 fF before).
+
+The tracks of NG and SELP keep one free track height between them and their lanes a
+free slot (APART in phoslice/cells/grpdrv.py). When SEL falls, NG rises while only the
+hold PMOS, turning off, keeps SELP at VDD. With the two tracks side by side SELP rose
+0.29 V past VDD at ff_cold, and grpdrv_ratings read 1.606 V (section 9).
+
+Every cell passes drc, lvs and pex in `signoff run signoff/slice.toml --only
+drc,lvs,pex`, and its rings are closed (`make check-layout`). The drivers are 19.5 um
+wide and 11.64 to 12.98 um tall, so the 30 of them take 355.8 um below the array. The
+previous layout was 21 to 25 um wide and about 31 um tall (930 um for the 30).
+
+### 1.3 VCM switches and control buffers
 
 The top plates are tied to VCM through one NMOS switch each (cells vcmsw_top0 to
 vcmsw_top7, built as the primitive NSwitch). Each is sized for about 4 ns on its top
@@ -62,25 +125,36 @@ switch (Sp1 to Sp6), ctlbuf_4 drives Sp7 or the eight VCM switches on one line. 
 power-down every switch that a buffer drives is closed, so the buffer's output is high.
 Its first PMOS is then off and is the long device of the group driver (0.20 x 1.0 um),
 and its second NMOS, also off, is a stack of two. The cost is a slower opening edge,
-which only the end of sampling sees.
+which only the end of sampling sees. The buffers keep their own two-well layout, which
+the group drivers no longer use, and are not drawn to the frame.
 
 | cell | first NMOS | first PMOS | second NMOS | second PMOS | size (um) |
 |---|---|---|---|---|---|
 | ctlbuf_1 | 0.15 | 0.20 x 1.0 | 0.30, 2 in series | 0.60 | 8.57 x 13.14 |
 | ctlbuf_4 | 0.30 | 0.20 x 1.0 | 1.00, 2 in series | 2.00 | 8.51 x 14.14 |
 
-Every cell passes drc, lvs and pex in `signoff run signoff/slice.toml`. The drivers are
-21 to 25 um wide and 31 um tall, so 30 of them stacked below the array would take about
-930 um of height. The floor plan of the array at the slice's width is a later step.
-
 ## 2. Runs
 
-Every figure comes from the extracted netlists (Magic, parasitics "c") through
+Every figure comes from the extracted netlists (Magic, parasitics "c") of the present
+layout, through
 
-    signoff sim signoff/slice.toml BENCH --corner tt,ss_cold,ff_hot
+    signoff sim signoff/slice.toml BENCH --corner tt,ss_cold,ff_hot -j 3
 
-The rows grpdrv_settle and grpdrv_pd of signoff/slice.toml hold the settling and
-power-down bars at every corner in `signoff run signoff/slice.toml`.
+and, for the testbenches of the three rows below, through
+
+    signoff sim signoff/slice.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,sf_cold,fs_cold -j 3
+
+The rows grpdrv_settle, grpdrv_rating and grpdrv_pd of signoff/slice.toml hold their
+bars at every corner. Their worst over the seven corners is given in the table below.
+
+| row | testbench | bar | worst | corner | status |
+|---|---|---|---|---|---|
+| grpdrv_settle | grpdrv_settle | 15 ns | 12.94 ns | ss_hot | met |
+| grpdrv_rating | grpdrv_ratings | 1.6 V | 1.510 V | ff_cold | met |
+| grpdrv_pd | grpdrv_leak | 30 nA | 23.20 nA | ff_hot | met |
+
+vcmsw_settle was not rerun. It holds no group driver, and the VCM switches and control
+buffers are unchanged, so its figures in section 7 stand from the previous run.
 
 ## 3. Settling and energy
 
@@ -90,44 +164,50 @@ the last crossing of 0.5 LSB (VREF / 512) of the final level, which is the bar o
 whole array applied to each group's own bottom plate. The figures are given in the table
 below, rise / fall in ns.
 
-| group (units) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 64 | 10.6 / 6.5 | 11.8 / 9.9 | 9.2 / 5.3 |
-| 32 | 9.7 / 6.8 | 10.7 / 10.9 | 8.3 / 5.4 |
-| 16 | 10.7 / 3.9 | 11.7 / 6.2 | 9.1 / 3.1 |
-| 8 | 11.1 / 2.5 | 12.0 / 4.1 | 9.7 / 1.8 |
-| 4 | 4.9 / 1.8 | 5.7 / 3.0 | 4.1 / 1.3 |
-| 2 | 3.7 / 1.4 | 4.3 / 2.4 | 3.1 / 1.0 |
-| 1 (C-1L on grpdrv_2) | 5.9 / 1.9 | 6.4 / 2.8 | 5.3 / 1.6 |
-| worst | 11.1 | 12.0 | 9.7 |
+| group (units) | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| 64 | 10.3 / 6.0 | 11.2 / 9.1 | 8.9 / 5.0 | 12.9 / 10.0 |
+| 32 | 9.2 / 6.2 | 10.0 / 9.9 | 7.8 / 4.9 | 11.5 / 10.7 |
+| 16 | 9.5 / 3.3 | 10.5 / 5.2 | 8.0 / 2.7 | 12.0 / 5.7 |
+| 8 | 7.9 / 1.9 | 8.7 / 3.2 | 6.7 / 1.4 | 10.3 / 3.4 |
+| 4 | 3.9 / 1.2 | 4.5 / 2.0 | 3.2 / 0.9 | 5.0 / 2.2 |
+| 2 | 2.7 / 0.8 | 3.2 / 1.4 | 2.3 / 0.6 | 3.6 / 1.5 |
+| 1 (C-1L on grpdrv_2) | 4.9 / 1.3 | 5.2 / 1.8 | 4.5 / 1.2 | 6.1 / 2.0 |
+| worst | 10.3 | 11.2 | 8.9 | 12.9 |
 
-Every group settles within the DAC's 15 ns at ss_cold, the worst being the 8-unit
-group's rise at 12.0 ns. The row grpdrv_settle holds every corner; its worst is ss_hot,
-14.08 ns for the same rise (`signoff sim signoff/slice.toml grpdrv_settle --corner
-ss_hot`), 0.92 ns inside the bar.
+The worst of each corner is given in the table below, in ns. Every corner's worst is
+the 64-unit group's rise.
+
+| tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| 10.28 | 12.94 | 11.24 | 8.94 | 7.82 | 8.53 | 9.60 |
+
+Every group settles within the DAC's 15 ns at every corner. The worst is ss_hot, 12.94
+ns for the 64-unit rise, 2.06 ns inside the bar. In the previous layout it was 14.08 ns,
+for the 8-unit rise, which now takes 10.26 ns there.
 
 The energy that VREF gives the 64-unit group in one VSS to VREF step is compared below
 with C V^2. C is the group's 64 units (the hand value of the device) plus the
 capacitance of its bottom plate to the nets that do not move with it, from netcap on the
 extracted array at tt: 32.3 fF to VSS, 25.9 fF to the top plates, and 7.4 fF through
 the substrate (18.1 fF to a substrate node that the other bottom plates lift by 59 %),
-and 21.8 fF of the driver's own BOT wiring (netcap on grpdrv_64), 87.4 fF in all. The
+and 6.5 fF of the driver's own BOT wiring (netcap on grpdrv_64), 72.1 fF in all. The
 other bottom plates move with it here, so the 209 fF between them and B7_0 draw no
 charge.
 
 | corner | device unit (fF) | C (fF) | C VREF^2 (fJ) | simulated (fJ) |
 |---|---|---|---|---|
-| tt | 6.32 | 491.9 | 491.9 | 512.0 |
-| ss_cold (wcs) | 6.92 | 530.3 | 530.3 | 550.1 |
-| ff_hot (bcs) | 5.72 | 453.5 | 453.5 | 473.9 |
+| tt | 6.32 | 476.6 | 476.6 | 497.8 |
+| ss_cold (wcs) | 6.92 | 515.0 | 515.0 | 535.9 |
+| ff_hot (bcs) | 5.72 | 438.2 | 438.2 | 459.7 |
 
-The wiring is taken at tt at every corner. The simulation draws a nearly constant 20 fJ
-more than the hand figure at each corner (4 % at tt), as a fixed capacitance of about
-20 fF on BOT would. The driver's drain junctions and overlaps on BOT, which the
+The wiring is taken at tt at every corner. The simulation draws a nearly constant 21 fJ
+more than the hand figure at each corner (4.4 % at tt), as a fixed capacitance of about
+21 fF on BOT would. The driver's drain junctions and overlaps on BOT, which the
 extraction gives as device parameters, are such a capacitance, and the hand count leaves
-them out; it was not split further. The hand figure thus bounds the driver's
-cross-conduction from VREF only to that 20 fJ. VDD gives the 64-unit driver 47.6 fJ at tt over the
-falling step (its gates) and -2.2 fJ over the rising step.
+them out. It was not split further, so the hand figure bounds the driver's
+cross-conduction from VREF only to that 21 fJ. VDD gives the 64-unit driver 26.4 fJ at
+tt over the falling step (its gates) and -3.2 fJ over the rising step.
 
 ## 4. Neighbours moving the other way
 
@@ -141,24 +221,26 @@ other way. The figures are given in the table below, rise / fall in ns.
 
 | group (units) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 64 (B7_0) | 14.9 / 12.5 | 16.5 / 15.4 | 13.0 / 11.0 |
-| 32 (B7_1) | 17.9 / 14.8 | 19.3 / 18.8 | 15.8 / 13.0 |
-| 16 (B7_2) | 26.2 / 17.2 | 27.9 / 20.4 | 23.1 / 15.5 |
-| 8 (B7_3) | 31.8 / 16.2 | 34.0 / 18.4 | 27.7 / 14.7 |
-| 4 (B7_4) | 26.5 / 16.3 | 28.5 / 18.5 | 23.0 / 14.7 |
-| 2 (B7_5) | 17.5 / 13.1 | 18.9 / 14.8 | 15.3 / 11.8 |
+| 64 (B7_0) | 14.3 / 11.8 | 15.7 / 14.5 | 12.6 / 10.4 |
+| 32 (B7_1) | 17.2 / 14.1 | 18.5 / 17.9 | 15.2 / 12.4 |
+| 16 (B7_2) | 25.2 / 16.3 | 26.8 / 19.3 | 22.2 / 14.7 |
+| 8 (B7_3) | 30.3 / 15.3 | 32.4 / 17.3 | 26.3 / 13.9 |
+| 4 (B7_4) | 24.8 / 15.3 | 26.9 / 17.3 | 21.6 / 13.9 |
+| 2 (B7_5) | 15.9 / 12.2 | 17.3 / 13.6 | 13.9 / 11.0 |
 
 The figures come from `signoff sim signoff/slice.toml grpdrv_oppose --corner
-tt,ss_cold,ff_hot` on the present array (doc/capdac.md section 3).
+tt,ss_cold,ff_hot -j 3` on the present array (MIM unit and JS capacitor array,
+section 3).
 
-With its neighbours moving the other way, no driver meets 15 ns at ss_cold; the
-8-unit group takes 34.0 ns (29.4 ns on the first array). The energy of the 64-unit
-group's rising step reads 929.8 fJ at tt, against 491.9 + 2 x 208.8 = 909.5 fJ by hand,
-the same 20 fJ above the hand figure as in section 3. The bench is a bound: in a
-conversion only the groups that the search switches in the same step move together.
-The array at the slice's width puts 30 tracks under 17 um of units, seven to a plate at
-the least Metal2 pitch of 0.44 um, so it has no room to shield or space them. It is
-listed in signoff/pending under unbuilt:cell:capdac.
+With its neighbours moving the other way, no driver meets 15 ns at ss_cold. The 8-unit
+group takes 32.4 ns (34.0 ns in the previous layout) and the 64-unit group 15.7 ns
+(16.5 ns before). The energy of the 64-unit group's rising step reads 915.5 fJ at tt,
+against 476.6 + 2 x 208.8 = 894.2 fJ by hand, the same 21 fJ above the hand figure as in
+section 3. The bench is a bound: in a conversion only the groups that the search
+switches in the same step move together. The array at the slice's width puts 30 tracks
+under 17 um of units, seven to a plate at the least Metal2 pitch of 0.44 um, so it has
+no room to shield or space them. It is listed in signoff/pending under
+unbuilt:cell:capdac.
 
 ## 5. VIN switches
 
@@ -176,6 +258,8 @@ On-resistance of each driver's VIN switch is measured with 1 mV across it over V
 
 At ss_cold the worst level is 0.50 to 0.52 V, where both devices of the transmission
 gate sit at threshold. The 64-unit switch reads 0.85 kOhm at 0 V and 0.61 kOhm at 1.0 V.
+The figures equal those of the previous layout to the digits given, as the devices
+set them.
 
 In grpdrv_sample one driver of each size starts its group at VSS and connects it to an
 ideal VIN at 5 ns, at ten levels from 0.2 to 1.0 V (dense near 0.52 V). The time to the
@@ -183,21 +267,23 @@ last crossing of 0.5 LSB of the level is given in the table below, in ns.
 
 | group (units) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 64 | 14.7 | 94.4 | 7.9 |
-| 32 | 10.6 | 73.7 | 5.7 |
-| 16 | 9.6 | 82.6 | 5.1 |
-| 8 | 11.4 | 50.1 | 7.9 |
-| 4 | 9.4 | 84.9 | 4.9 |
-| 2 | 18.0 | 136.2 | 10.9 |
-| 1 (C-1L on grpdrv_2) | 15.2 | 131.6 | 8.0 |
+| 64 | 12.4 | 90.7 | 6.1 |
+| 32 | 8.1 | 68.0 | 3.9 |
+| 16 | 7.2 | 76.3 | 3.2 |
+| 8 | 5.8 | 39.0 | 4.8 |
+| 4 | 5.1 | 51.2 | 2.5 |
+| 2 | 13.9 | 119.0 | 7.9 |
+| 1 (C-1L on grpdrv_2) | 11.2 | 109.2 | 5.5 |
 
 Groups without a driver are tied to VIN here, so a group's coupling to its neighbours'
-tracks is charged as well. On the present array the tracks of the two 2-unit groups of
-section 7 have a free slot between them (doc/capdac.md section 5); before that slot the
-2-unit group took 267.9 ns at ss_cold, and on the first array 231.0 ns. The slowest is
-now the 2-unit group at 136.2 ns at ss_cold. The charge that the comparator sees is
-weighted by the group, so the whole array samples faster: through the sampler and all 30
-drivers from the pixel follower it settles in the times of doc/sampler.md section 5.
+tracks is charged as well. The slowest is the 2-unit group at 119.0 ns at ss_cold
+(136.2 ns in the previous layout). The charge that the comparator sees is weighted by
+the group, so the whole array samples faster. Through the sampler and all 30 drivers
+from the pixel follower it settles in the times given in Sampler, section 5. On the
+present drivers sampler_settle reads 236.2 ns at ss_hot, against 245.1 ns on the
+previous ones and the 250 ns of the row sampler_sampling (`signoff sim
+signoff/slice.toml sampler_settle --corner ss_hot -j 3`). Its other corners were not
+run on the present drivers.
 
 ## 6. Power-down
 
@@ -213,14 +299,18 @@ table below.
 | total | 0.666 | 0.063 | 23.2 |
 | total with VIN at 0 V | 0.549 | 0.063 | 13.7 |
 
-The drivers' share of i_pd is 30 nA at ff_hot, which 23.2 nA meets. In the slice the VIN
-line floats in power-down, and the current from it is the sampler's off current.
+The total at the other corners is 0.805 nA at ss_hot, 1.40 nA at ff_cold, 0.312 nA at
+sf_cold and 0.157 nA at fs_cold. The drivers' share of i_pd is 30 nA at ff_hot, which
+23.2 nA meets. The leakage is set by the devices and is unchanged by the new layout. In
+the slice the VIN line floats in power-down, and the current from it is the sampler's
+off current.
 
 ## 7. VCM switches and control buffers
 
 In vcmsw_settle the bottom plates step from VSS to 1.0 V through 2 kOhm with every Sp
 open, while each top plate is held by its VCM switch from ctlbuf_4. The switches open at
-120 ns. The figures are given in the table below.
+120 ns. The figures are given in the table below, from the previous run of `signoff sim
+signoff/slice.toml vcmsw_settle --corner tt,ss_cold,ff_hot` (section 2).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -238,7 +328,8 @@ every section has joined, the eight charges together (-1.61 fC at tt) shift the 
 about 0.22 LSB.
 
 In vcmsw_buffer ctlbuf_4 drives the eight VCM switch gates, a second ctlbuf_4 drives
-Sp7 and ctlbuf_1 drives Sp1. The figures are given in the table below.
+Sp7 and ctlbuf_1 drives Sp1. The figures of the present run are given in the table
+below. They equal those of the previous run, since neither cell changed.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -255,16 +346,23 @@ buffers and the rest.
 
 ## 8. Corner crossings
 
-grpdrv_leak, grpdrv_settle and vcmsw_buffer ran once at the corner crossings of the
-plan, outside CI, on the extracted netlists, as in doc/sampler.md section 7.
-grpdrv_settle ran again on the present array; the other two do not hold the array. The
+grpdrv_leak and grpdrv_settle ran again on the present layout at the corner crossings
+of the plan, outside CI, on the extracted netlists: ff at 1.08 V and 85 C with bcs
+passives (ff_lowv_hot), ss at 1.08 V and -40 C with bcs passives (ss_cold_bcs) and ff
+at 1.32 V and 85 C with wcs passives (ff_hot_wcs). The run was
+
+    signoff sim CROSS.toml BENCH --corner ff_lowv_hot,ss_cold_bcs,ff_hot_wcs -j 3
+
+where CROSS.toml is signoff/slice.toml under another name with the three corners
+added. vcmsw_buffer was not run again at the crossings, because neither of its cells
+changed, so its line gives the previous run at the crossings, made the same way. The
 figures are given in the table below.
 
 | figure | ff_lowv_hot | ss_cold_bcs | ff_hot_wcs | bar |
 |---|---|---|---|---|
 | 30 drivers in power-down, total (nA) | 25.3 | 0.063 | 23.2 | 30 |
-| settling, worst group (ns) | 8.78 | 11.3 | 10.4 | 15 |
-| 64-unit group, energy from VREF (fJ) | 473.8 | 473.4 | 550.7 | |
+| settling, worst group (ns) | 8.26 | 9.99 | 10.09 | 15 |
+| 64-unit group, energy from VREF (fJ) | 459.6 | 459.2 | 536.5 | |
 | VCM line buffer in power-down (nA) | 0.54 | 0.005 | 0.72 | |
 
 At ff_lowv_hot the drivers draw 25.3 nA in power-down, more than at ff_hot (23.2 nA),
@@ -275,25 +373,57 @@ beyond cut-off. It meets the bar. No block is mended for the crossings.
 
 The testbench grpdrv_ratings holds grpdrv_64 on its group (534.7 fF to ground) and on
 233 fF of coupling to the other bottom plates, which a source steps the other way in
-2 ns. These are the figures of the first array at ss_cold; the present array gives 530.3
-fF and 209 fF (section 3), less than the bench holds. It resets the group to VSS, samples VIN at 1.0 V and at 0.5 V, steps the group to
-VREF and back with 0.1 ns edges on SEL and D, and ends in power-down. The own reader
-`python3 -m phoslice.bench.ratings --cell grpdrv_64` takes the largest voltage across
-every terminal pair of every device in each mode, with 2 ns of overlap at each edge. The
-row grpdrv_rating holds the worst pair against 1.6 V at every corner in `signoff run
-signoff/slice.toml`. The figures of `signoff sim signoff/slice.toml grpdrv_ratings
---corner tt,ss_cold,ff_hot` are given in the table below.
+2 ns. These are the figures of the first array at ss_cold. The present array gives 530.3
+fF and 209 fF (section 3), less than the bench holds. It resets the group to VSS,
+samples VIN at 1.0 V and at 0.5 V, steps the group to VREF and back with 0.1 ns edges on
+SEL and D, and ends in power-down. The own reader `python3 -m phoslice.bench.ratings
+--cell grpdrv_64` takes the largest voltage across every terminal pair of every device
+in each mode, with 2 ns of overlap at each edge. The row grpdrv_rating holds the worst
+pair against 1.6 V at every corner. The figures of the run are given in the table below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest voltage across a terminal pair (V) | 1.445 | 1.338 | 1.539 |
-| where | X19 gate to drain, 20.10 ns | the same | the same |
-| largest gate to bulk with the channel inverted (V) | 1.436 | 1.336 | 1.530 |
+| largest voltage across a terminal pair (V) | 1.404 | 1.311 | 1.505 |
+| where | X28 drain to source, 120.09 ns | X28 drain to source, 120.10 ns | X17 gate to bulk, 100.21 ns |
+| largest gate to bulk with the channel inverted (V) | 1.383 | 1.286 | 1.497 |
 | pairs beyond 1.6 V | 0 | 0 | 0 |
 
-X19 is the NOR's PMOS with its gate on D, between the inner node PY and NG. When SEL
-rises at 20 ns, the PMOS above PY turns off and the edge couples PY above VDD through
-that device's gate to drain capacitance: PY reaches VDD + 0.24 V at tt while D sits
-at VSS. The margin to 1.6 V is 61 mV at ff_hot (VDD 1.32 V). A slower SEL edge in the
-slice, from its control buffer, lowers the overshoot; the figure here holds for the
-0.1 ns edge of the bench.
+The worst of each corner is given in the table below, in V.
+
+| tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| 1.404 | 1.305 | 1.311 | 1.505 | 1.510 | 1.295 | 1.282 |
+
+X17 is the VIN switch NMOS, whose gate is SELP. When SEL falls at 100 ns, NG rises while
+the hold PMOS that keeps SELP at VDD turns off, and SELP reaches VDD + 0.19 V at ff_cold
+(1.32 V) before the SELP pull-down takes it low. The margin to 1.6 V is 90 mV there. In
+the same run on the first packed layout, with the NG and SELP tracks side by side, SELP
+reached VDD + 0.29 V and the row failed at 1.606 V at ff_cold and 1.603 V at ff_hot, so
+their tracks were moved apart (section 1.2). X28 is the NOR NMOS on SEL at NG. The
+falling SEL edge at 100 ns leaves its inner node 0.25 V below VSS, and at 120 ns the
+rising D edge lifts NG 0.08 V above VDD before it discharges. A slower edge in the
+slice, from its control buffer, lowers both overshoots. The figures here hold for the
+0.1 ns edges of the bench.
+
+The row holds grpdrv_64 alone. The same testbench was run once on grpdrv_2, outside CI,
+with the load of B7_5 set by hand: 25 fF to ground and its 86.4 fF to the other bottom
+plates, stepped the other way in 2 ns. The run was
+
+    signoff sim CHECK.toml ratings2 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold,sf_cold,fs_cold -j 3
+
+where CHECK.toml is signoff/slice.toml with one more testbench, a copy of grpdrv_ratings
+with only the driver, the two capacitors and the reader's --cell changed. It is a miss.
+When D rises at 120 ns and the neighbours fall, BOT is pulled to -0.45 V at tt, and
+the output PMOS sees 1.651 V from BOT to its bulk at VDD. The worst of each corner is
+given in the table below, in V, with the previous layout's where it was run.
+
+| layout | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|
+| present | 1.651 | 1.603 | 1.594 | 1.701 | 1.683 | 1.487 | 1.530 |
+| previous | 1.614 | | 1.540 | 1.676 | | | |
+
+The previous layout fails the same case. The present one fails by more, which fits the
+loss of the BOT wiring to VIN (8.5 fF before, 0.75 fF now) that holds BOT against the
+step in this testbench. The load is a bound, since the neighbours' own drivers step more
+slowly than 2 ns, and the miss is left open for the assembled DAC, whose groups and
+edges decide it.
