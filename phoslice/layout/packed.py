@@ -12,18 +12,19 @@ from phoslice.layout import magic
 from phoslice.layout.magic import Cell, Rect, centred
 from phoslice.layout.row import MIN_TRACK, SPACE, STRIP_W, TRACK_W, VIA, Track, Unit, probe
 
-END       = 0.15   # track end beyond its outermost via centre (Mn.c1 0.05 on the cut)
-PITCH     = 0.45   # least centre distance of two tracks that overlap (Mn.a + Mn.b)
-SPACING   = 0.25   # least gap between two tracks on one line (Mn.b 0.21)
-CLEAR     = 0.20   # pads and diffusion to the nearest track centre
-M2_SPACE  = 0.21   # Mn.b
-M2_LENGTH = 0.75   # least length of a pad with its strip, for Mn.d 0.144 um2
-BRIDGE_H  = 0.20   # least common height of two pads joined on Metal2
-ORDERS_UP_TO = 4   # tracks on one side up to which every stacking order is tried
-DROP_REACH = 0.40  # farthest a Via3 stands beside the pad it serves
-DROP_INSET = 0.15  # Via3 centre inside the edge of its Metal4 line
-DROP_H     = 0.30  # Metal3 of a drop
-DROP_LENGTH = 0.50 # Metal3 of a drop, for Mn.d 0.144 um2, drawn out towards its line
+END         = 0.15   # track end beyond its outermost via centre (Mn.c1 0.05 on the cut)
+PITCH       = 0.45   # least centre distance of two tracks that overlap (Mn.a + Mn.b)
+SPACING     = 0.25   # least gap between two tracks on one line (Mn.b 0.21)
+CLEAR       = 0.20   # pads and diffusion to the nearest track centre
+M2_SPACE    = 0.21   # Mn.b
+M2_LENGTH   = 0.75   # least length of a pad with its strip, for Mn.d 0.144 um2
+BRIDGE_H    = 0.20   # least common height of two pads bridged at that height
+APART_GAP   = 0.45   # more space between the tracks of two nets kept apart
+ORDERS_UP   = 4      # tracks on one side up to which every stacking order is tried
+DROP_REACH  = 0.40   # farthest a Via3 stands beside the pad it serves
+DROP_INSET  = 0.15   # Via3 centre inside the edge of its Metal4 line
+DROP_H      = 0.30   # Metal3 of a drop
+DROP_LENGTH = 0.50   # Metal3 of a drop, for Mn.d 0.144 um2, drawn out towards its line
 
 
 # ---- Pads --------------------------------------------------------------------
@@ -33,7 +34,6 @@ class Pad:
     net: str
     side: str      # "b" for drain and source, "t" for the gate
     rect: Rect     # Metal2, in row coordinates
-    unit: int
 
 
 def _gap(a: Rect, b: Rect) -> float:
@@ -82,9 +82,9 @@ class Drop:
 # Units sit side by side as in Row. Facing pads of two neighbours on one net, and the
 # gate pads of two neighbours on one gate, are joined by a Metal2 bridge at pad height
 # (over both pads where their heights differ), so a node inside a series stack needs no
-# track at all. Each track that remains spans
-# only its strips and the points it must reach (lanes, rings), and is placed at the
-# highest free height under the units it passes (gate tracks at the lowest above).
+# track at all. Each track that remains spans only its strips and the points it must
+# reach (lanes, rings), and is placed at the highest free height under the units it
+# passes (gate tracks at the lowest above).
 
 @dataclass
 class PackedRow:
@@ -93,8 +93,8 @@ class PackedRow:
     gaps: dict = field(default_factory=dict)       # unit index -> extra space before it
     pads: list[Pad] = field(default_factory=list)
     bridges: list[Rect] = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)     # (side, net) -> Track
-    strips: dict = field(default_factory=dict)     # (side, net) -> [Pad]
+    tracks: dict = field(default_factory=dict)     # (side, net, tag) -> Track
+    strips: dict = field(default_factory=dict)     # (side, net, tag) -> [Pad]
     dy: float = 0.0                                # row offset once drawn
 
     def __post_init__(self):
@@ -112,7 +112,7 @@ class PackedRow:
                                         ("G", unit.g, "t")):
                 pad = geometry.pads[terminal]
                 self.pads.append(Pad(net, side, Rect(dx + pad.x0, dy + pad.y0,
-                                                     dx + pad.x1, dy + pad.y1), index))
+                                                     dx + pad.x1, dy + pad.y1)))
             x = dx + geometry.diff.x1 + SPACE
         self.boxes = [self.unit_box(k) for k in range(len(self.units))]
         self.floors = [self.unit_floor(k) for k in range(len(self.units))]
@@ -199,14 +199,16 @@ class PackedRow:
                 return Drop(pad, magic.snap(x))
         return None
 
-    def plan(self, specs: list["Spec"], drops: list["Drop"] = (), sinks: list[Pad] = ()) -> None:
+    def plan(self, specs: list["Spec"], drops: list["Drop"] = (), sinks: list[Pad] = (),
+             apart: frozenset = frozenset()) -> None:
         """Lay one track for each spec, clear of the Metal3 of the drops. Each sink is a
-        drain or source pad whose strip runs down past the tracks to the ring."""
+        drain or source pad whose strip runs down past the tracks to the ring. Tracks of
+        two nets paired in apart keep APART_GAP more space between them."""
         signature = (tuple((spec.key, tuple(tuple(id(pad) for pad in group)
                                             for group in spec.groups), tuple(spec.targets))
                            for spec in specs)
                      + tuple((id(drop.pad), drop.x) for drop in drops)
-                     + tuple(id(pad) for pad in sinks))
+                     + tuple(id(pad) for pad in sinks) + (apart,))
         if signature in self.plans:
             self.tracks, self.strips, self.drops, self.sinks = self.plans[signature]
             return
@@ -236,11 +238,11 @@ class PackedRow:
             keys = [key for key in self.tracks if key[0] == side]
             orders = [sorted(keys, key=lambda k: -(self.tracks[k].x1 - self.tracks[k].x0)),
                       sorted(keys, key=lambda k: self.tracks[k].x0)]
-            if len(keys) <= ORDERS_UP_TO:
+            if len(keys) <= ORDERS_UP:
                 orders += [list(order) for order in permutations(keys)]
             best = None
             for order in orders:
-                heights = self._stack(order, side)
+                heights = self._stack(order, side, apart)
                 depth = (max(-y for y in heights.values()) if side == "b"
                          else max(heights.values())) if heights else 0.0
                 if best is None or depth < best[0] - 1e-9:
@@ -257,17 +259,21 @@ class PackedRow:
             return min(self.floors[k] for k in under) - CLEAR if under else -CLEAR
         return max(self.ceilings[k] for k in under) + CLEAR if under else CLEAR
 
-    def _stack(self, order, side: str) -> dict:
+    def _stack(self, order, side: str, apart: frozenset = frozenset()) -> dict:
         """Each track in turn at its limit, or moved off the row past every track or drop
         Metal3 that it would come too near."""
         heights: dict = {}
         half, space = TRACK_W / 2, SPACING
-        placed = [(r.x0, r.y0, r.x1, r.y1) for r in (drop.rect for drop in self.drops)]
+        placed = [(r.x0, r.y0, r.x1, r.y1, drop.pad.net)
+                  for drop, r in ((drop, drop.rect) for drop in self.drops)]
         for key in order:
             track = self.tracks[key]
             y = self._limits[key]
-            blocked = [(p[1] - half - space, p[3] + half + space) for p in placed
-                       if track.x0 - p[2] < space - 1e-6 and p[0] - track.x1 < space - 1e-6]
+            blocked = []
+            for p in placed:
+                if track.x0 - p[2] < space - 1e-6 and p[0] - track.x1 < space - 1e-6:
+                    extra = APART_GAP if frozenset((key[1], p[4])) in apart else 0.0
+                    blocked.append((p[1] - half - space - extra, p[3] + half + space + extra))
             moved = True
             while moved:
                 moved = False
@@ -277,7 +283,7 @@ class PackedRow:
                         moved = True
             y = (math.floor if side == "b" else math.ceil)(round(y / magic.GRID, 6)) * magic.GRID
             heights[key] = round(y, 4)
-            placed.append((track.x0, y - half, track.x1, y + half))
+            placed.append((track.x0, y - half, track.x1, y + half, key[1]))
         return heights
 
     # ---- Drawing -------------------------------------------------------------
