@@ -30,19 +30,19 @@ VSS_X = (17.15, 17.75)
 # ---- Top-plate switches ------------------------------------------------------
 #
 # VCM switch k ties TOPk to VCM, series switch k joins TOPk-1 and TOPk. The sizes of the
-# VCM switches are those of the vcmsw cells. Sp1 to Sp3 take the least width, against
-# their parasitics on the small top plates; Sp4 to Sp7 scale with the joining section,
-# Sp7 being nsw_sp7 (two fingers of 1.0 um).
+# VCM switches are those of the vcmsw cells. At R7 the charge of section 7 reaches TOP0
+# through every series switch, so the ladder is sized as a whole for the join's 15 ns at
+# ss_cold: with Sp1 to Sp3 at 0.15 um TOP0 took 22.2 ns on the schematic.
 
 SERIES = {
     #  k: (W um, fingers)
-    1: (0.15, 1),
-    2: (0.15, 1),
-    3: (0.15, 1),
-    4: (0.30, 1),
-    5: (0.50, 1),
-    6: (1.00, 1),
-    7: (1.00, 2),
+    1: (0.30, 1),
+    2: (0.50, 1),
+    3: (1.00, 1),
+    4: (1.00, 1),
+    5: (1.00, 2),
+    6: (1.00, 3),
+    7: (1.00, 3),
 }
 
 # gate and VCM lines from the control buffers above the array, Metal4 x (um), clear of
@@ -54,10 +54,10 @@ LINES = {"SPG1": 5.15, "SPG2": 5.70, "SPG3": 7.80, "SPG4": 8.30, "SPG5": 8.80,
 SHIELDS = (10.60, 11.60)
 
 
-def _vcm_unit(k: int) -> Unit:
+def _vcm_units(k: int) -> list[Unit]:
     w, fingers, _ = vcmsw.SIZES[k]
-    assert fingers == 1
-    return Unit(Dev("n", w, 0.13), f"xv{k}", f"TOP{k}", "VCMG", "VCM")
+    return [Unit(Dev("n", w, 0.13), f"xv{k}{chr(97 + j)}", f"TOP{k}", "VCMG", "VCM")
+            for j in range(fingers)]
 
 
 def _series_units(k: int) -> list[Unit]:
@@ -67,14 +67,13 @@ def _series_units(k: int) -> list[Unit]:
 
 
 def switch_rows() -> list[list[Unit]]:
-    """TOP0 to TOP3 in the upper row, TOP3 to TOP7 in the lower one."""
-    upper = [_vcm_unit(0)]
+    """TOP0 to TOP3 in the upper row, TOP3 to TOP6 in the middle, TOP5 to TOP7 below."""
+    upper = _vcm_units(0)
     for k in (1, 2, 3):
-        upper += _series_units(k) + [_vcm_unit(k)]
-    lower = [_vcm_unit(4)]
-    for k in (4, 5, 6):
-        lower += _series_units(k) + [_vcm_unit(k + 1)]
-    return [upper, lower + _series_units(7)]
+        upper += _series_units(k) + _vcm_units(k)
+    middle = _vcm_units(4) + _series_units(4) + _vcm_units(5) + _series_units(5) + _vcm_units(6)
+    lower = _series_units(6) + _vcm_units(7) + _series_units(7)
+    return [upper, middle, lower]
 
 
 def _row(units: list[Unit]) -> Row:
@@ -90,7 +89,7 @@ def _row(units: list[Unit]) -> Row:
 
 @dataclass
 class SwitchBlock:
-    """The 15 top-plate switches in two rows inside one ptap ring."""
+    """The 15 top-plate switches in three rows inside one ptap ring."""
 
     rows: list[Row] = field(default_factory=list)
     outer: Rect | None = None
