@@ -438,7 +438,7 @@ width, gave the findings listed in the table below.
        so the opening of the VCM switches would have moved TOP0 by tens of LSB.
      - high
      - TOP0's trunk lies between two Metal4 lines on VSS and the gate lines keep to
-       the trunks of the large top plates: 0.14 fF to the VCM gate line, 0.26 fF to
+       the trunks of the large top plates: 0.14 fF to the VCM gate line, 0.27 fF to
        Sp7's, 0.53 fF to every gate line together (doc/capdac.md section 9).
      - ``python3 -m phoslice.bench.netcap --join-resistors`` on signoff's extraction
        of capdac; testbench capdac_charge.

@@ -44,17 +44,17 @@ size is given in the table below, beside the first floor plan.
 
 | item | first floor plan | present floor plan |
 |---|---|---|
-| unit grid | 6 columns x 67 rows | 5 columns x 101 rows |
+| unit grid | 6 columns x 67 rows | 5 columns x 102 rows |
 | active columns | 4 | 3 |
-| bounding box (um) | 22.15 x 262.07 | 19.23 x 394.67 |
-| area (um2) | 5804.9 | 7589.5 |
+| bounding box (um) | 22.15 x 262.07 | 19.23 x 398.57 |
+| area (um2) | 5804.9 | 7664.5 |
 
 The bounding box holds the five TopMetal2 lanes (-0.52 to 17.48 um) and the VSS tie left
 of the ring (from -1.75 um), within the slice's 20 um stretch bar. The figures come from
 the built GDS and signoff's figure capdac_array.area_um2.
 
 The rows are, from the bottom: the ring, the lower half (43 rows), the lower flank, the
-channel (11 rows without units), the upper flank, the upper half (43 rows) and the ring.
+channel (12 rows without units), the upper flank, the upper half (43 rows) and the ring.
 A unit at active column c, row r of the upper half (rows counted from the channel) pairs
 with column 2 - c, row r of the lower half, so every group of 2 or more units is
 point-symmetric about the array centre, and its centroid offset is 0 pitches in x and y
@@ -95,7 +95,7 @@ channel on TopMetal2 lanes at x 8.48 (section 3), 4.48, 12.48, 16.48 and 0.48 um
 the lanes of the inner sections have ended, so no jog passes another lane. The lanes of
 sections 6 and 7 run over the ring columns.
 
-The channel is 11 rows high and holds no unit; the dummy ring stops at it, and each half
+The channel is 12 rows high and holds no unit; the dummy ring stops at it, and each half
 of the ring has its own TopVia1 from TopMetal1 to Metal5 and its own VSS label (the cell
 above joins them, `joined = ["VSS"]`). From the bottom, the channel holds the drops of
 the lower flank, the jogs of the group tracks into a bundle, the zone of the switches,
@@ -106,9 +106,9 @@ given in the table below, from the top of the lower flank plates (174.80 um).
 |---|---|---|---|
 | lower drops | 0.0 | 2.6 | TOP1 and TOP2 down from the flank on TopMetal1, Metal5 jogs to their trunks |
 | fan-in | 2.9 | 9.9 | 15 levels of jogs, 0.5 um apart |
-| switches | 10.5 | 27.4 | Metal1 to Metal3 free right of x 4.95 um |
-| fan-out | 28.0 | 35.0 | the same 15 levels, mirrored |
-| upper drops | 35.4 | 43.6 | TOP0 to TOP2 from the flank, TOP3 to TOP7 from their lanes |
+| switches | 10.5 | 31.3 | Metal1 to Metal3 free right of x 4.95 um |
+| fan-out | 31.9 | 38.9 | the same 15 levels, mirrored |
+| upper drops | 39.3 | 47.5 | TOP0 to TOP2 from the flank, TOP3 to TOP7 from their lanes |
 
 The 30 group tracks cross the switch zone packed at the left, at x -1.55 to 4.61 um,
 fifteen on Metal2 and fifteen on Metal3 above them, at the tracks' pitch of 0.44 um
@@ -278,33 +278,38 @@ sources.
 The cell `capdac` (phoslice/cells/capdac.py, templates/capdac.sp.j2) is the whole DAC in
 one column: the array, the 8 VCM switches and the 7 series switches in the array's
 channel, 8 control buffers above the array, the 30 group drivers below it and the
-sampler at the bottom. It is 19.50 x 882.48 um (x -1.75 to 17.75 um), within the
+sampler at the bottom. It is 19.50 x 899.88 um (x -1.75 to 17.75 um), within the
 slice's 20 um, and passes drc, lvs and pex (parasitics = "rc") in `signoff run
 signoff/slice.toml`. The parts are stacked as given in the table below (heights from the
 built GDS).
 
 | part | from y (um) | to y (um) | content |
 |---|---|---|---|
-| sampler | -427.14 | -383.39 | bootstrapped NMOS switch, COL at the bottom edge |
-| group drivers | -382.19 | -5.07 | 30 drivers, grpdrv_64 lowest, the 15 grpdrv_2 nearest the array |
+| sampler | -440.64 | -396.89 | bootstrapped NMOS switch, COL at the bottom edge |
+| group drivers | -395.69 | -5.07 | 30 drivers, grpdrv_64 lowest, the 15 grpdrv_2 nearest the array |
 | track strip | -5.07 | -1.47 | the 30 Metal2 group tracks onto Metal5, 5 jog levels |
-| array | -1.47 | 393.20 | capdac_array with the switches in its channel |
-| control buffers | 398.52 | 454.54 | 4 rows of 2, ctlbuf_4 for Sp7 and the VCM line on top |
+| array | -1.47 | 397.10 | capdac_array with the switches in its channel |
+| control buffers | 402.42 | 458.44 | 4 rows of 2, ctlbuf_4 for Sp7 and the VCM line on top |
 
-The switches are drawn as two device rows in one ptap ring in the channel's switch zone
-(section 4): VCM switches 0 to 3 with Sp1 to Sp3 in the upper row, VCM switches 4 to 7
-with Sp4 to Sp7 in the lower one. The sizes are given in the table below; the VCM
+The switches are drawn as three device rows in one ptap ring in the channel's switch
+zone (section 4): VCM switches 0 to 3 with Sp1 to Sp3, then VCM switches 4 to 6 with Sp4
+and Sp5, then Sp6, VCM switch 7 and Sp7. At R7 the charge of section 7 reaches TOP0
+through every series switch, so the ladder is sized as a whole; with Sp1 to Sp3 at the
+least width TOP0 took 22.2 ns at ss_cold on the schematic (section 11). At DONE the VCM
+switches hold the joined top plates while every bottom plate goes to VSS, which sizes
+those of TOP4 to TOP7 (section 13). The sizes are given in the table below; the VCM
 switches are those of the vcmsw cells.
 
 | switch | joins | W x L (um) | fingers |
 |---|---|---|---|
-| Sp1, Sp2, Sp3 | TOPk-1 to TOPk | 0.15 x 0.13 | 1 |
-| Sp4 | TOP3 to TOP4 | 0.30 x 0.13 | 1 |
-| Sp5 | TOP4 to TOP5 | 0.50 x 0.13 | 1 |
-| Sp6 | TOP5 to TOP6 | 1.00 x 0.13 | 1 |
-| Sp7 | TOP6 to TOP7 | 1.00 x 0.13 | 2 |
-| VCM 0 to 4 | TOPk to VCM | 0.15 x 0.13 | 1 |
-| VCM 5, 6, 7 | TOPk to VCM | 0.25, 0.50, 1.00 x 0.13 | 1 |
+| Sp1 | TOP0 to TOP1 | 0.30 x 0.13 | 1 |
+| Sp2 | TOP1 to TOP2 | 0.50 x 0.13 | 1 |
+| Sp3, Sp4 | TOP2 to TOP3, TOP3 to TOP4 | 1.00 x 0.13 | 1 |
+| Sp5 | TOP4 to TOP5 | 1.00 x 0.13 | 2 |
+| Sp6, Sp7 | TOP5 to TOP6, TOP6 to TOP7 | 1.00 x 0.13 | 3 |
+| VCM 0 to 3 | TOPk to VCM | 0.15 x 0.13 | 1 |
+| VCM 4, 5, 6 | TOPk to VCM | 0.30, 0.50, 1.00 x 0.13 | 1 |
+| VCM 7 | TOP7 to VCM | 1.00 x 0.13 | 2 |
 
 Each buffered gate line runs down on Metal4 from its buffer through the upper half of
 the array, under the units' bottom plates and clear of their Metal4 jogs, to the
@@ -313,7 +318,7 @@ through a Metal3 jog in a strip above the array. TOP0's trunk lies between two M
 lines on VSS, so that no gate line runs beside it. On the first draw, with the VCM gate
 line beside TOP0's trunk, TOP0 coupled 3.46 fF to the VCM gate line and 1.23 fF to
 Sp7's (netcap on a C-only extraction of that draw, made outside the repository). With
-the shields it couples 0.14 and 0.26 fF, and 12.93 fF in all (7.21 fF to VSS).
+the shields it couples 0.14 and 0.27 fF, and 13.05 fF in all (7.21 fF to VSS).
 
 Below the array each group track steps onto Metal5 at 0.48 um pitch, right of the
 drivers' frame lines (VDD, VIN, BOT and VREF on Metal4 at x -1.75 to 2.10 um), and ends
