@@ -304,8 +304,9 @@ Building the sampler and the group drivers gave the findings listed in the table
      - high
      - The switch and MIN sit in an isolated p-well on BP, the boost capacitor's
        bottom plate, which follows VIN while tracking and goes to VSS after the
-       gate has fallen. Gate to bulk is then the boost voltage, 1.18 V at most, and
-       Ron halves (0.454 kOhm at ss_cold).
+       gate has fallen. Gate to bulk is then the boost voltage, 1.19 V at most, and
+       Ron halves (0.342 kOhm at ss_cold on the framed layout, worst 0.368 kOhm at
+       ss_hot).
      - Bench sampler_ratings, row sampler_rating; tests/test_sampler.py
        (test_switch_bulk_follows_the_boost_bottom_plate).
    * - S2
@@ -318,9 +319,11 @@ Building the sampler and the group drivers gave the findings listed in the table
        group carrying 108 fF of coupling. The array at the slice's width (A1) puts 30
        tracks under 17 um at the least Metal2 pitch, with no room to shield or space
        them; a free slot parts the two 2-unit groups of section 7. On it the 8-unit
-       group takes 34.0 ns at ss_cold. Open.
+       group takes 32.4 ns at ss_cold on the framed drivers (34.0 ns before). In
+       capdac the tracks also run side by side on Metal5 over the driver stack.
+       Open.
      - Bench grpdrv_oppose (doc/drivers.md section 4). Listed under
-       unbuilt:cell:capdac.
+       slice:spec:t_conv.
    * - S3
      - At ss_cold the drivers' stacked pull-downs leave inner nodes held only by
        femtoamperes, and ngspice's time step crawls (0.6 ns of 45 ns in two
@@ -338,9 +341,29 @@ Building the sampler and the group drivers gave the findings listed in the table
      - VIN and BOT run outermost, 2 um beyond the logic lanes (quiet lanes). The
        select-line coupling of grpdrv_64 falls to 0.3 fF on VIN and 0.2 fF on BOT,
        and sampling took 240.4 ns at ss_hot on the first array (245.1 ns on the
-       array of finding A1).
+       array of finding A1). The framed drivers (A5) keep the quiet lanes, with 0.67
+       fF on VIN and 0.63 fF on BOT for grpdrv_64.
      - Bench sampler_settle, row sampler_sampling at every corner (doc/sampler.md
        section 5); tests/test_drivers.py (the quiet-lane tests).
+   * - S5
+     - The framed drivers first ran the NG and SELP tracks side by side; NG rising
+       pushed SELP 0.29 V past VDD, and grpdrv_ratings read 1.606 V at ff_cold.
+     - high
+     - NG and SELP one track height apart and their lanes a slot apart: 1.510 V at
+       ff_cold.
+     - Bench grpdrv_ratings, row grpdrv_rating at every corner (doc/drivers.md).
+   * - S6
+     - The row grpdrv_rating holds grpdrv_64 only. A copy of grpdrv_ratings on
+       grpdrv_2 with a bound on the loads of B7_5 (25 fF to ground, 86.4 fF to
+       neighbours stepping the other way in 2 ns) reads 1.651 V at tt and 1.701 V at
+       ff_hot, BOT to bulk of the output PMOS (1.614 and 1.676 V on the first
+       layout).
+     - medium
+     - None yet. The loads are a bound, since real neighbours step slower; a
+       small-driver ratings testbench with the neighbours' real edges is to be
+       written. Listed miss (doc/drivers.md).
+     - A copy of bench grpdrv_ratings run outside CI by the driver work; not a
+       testbench of the repository.
 
 
 5. Findings on the capacitor array

@@ -433,42 +433,46 @@ that a step adds is the change of the sum of units times V(TOPk) over the step, 
 of Cu VREF. A charge of Cu VREF on the 256 Cu of the joined array moves TOP0 by
 VREF/256, so this unit is 1 LSB of the whole array. The figure of step B0 holds the VCM switches' opening and the sampler's, whose charge
 goes into the held VIN line. The figures of `signoff sim signoff/slice.toml
-capdac_charge --schematic --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_charge`
-on the path of code 63 are given in the table below, in LSB of the whole array.
+capdac_charge --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_charge` on the
+extracted netlist, on the path of code 63, are given in the table below, in LSB of the
+whole array.
 
 | step | switch | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| B0 | VCM switches open | -0.3183 | -0.2413 | -0.4057 |
-| B1 | Sp1 closes | 0.0237 | 0.0174 | 0.0312 |
-| R2 | Sp2 closes | 0.0258 | 0.0194 | 0.0346 |
-| B2 | none | -0.0005 | -0.0005 | -0.0006 |
-| R3 | Sp3 closes | 0.0389 | 0.0290 | 0.0520 |
-| B3 | none | -0.0006 | -0.0006 | -0.0006 |
-| R4 | Sp4 closes | 0.0768 | 0.0579 | 0.1017 |
-| B4 | none | -0.0005 | -0.0007 | -0.0005 |
-| R5 | Sp5 closes | 0.1333 | 0.1011 | 0.1758 |
-| B5 | none | -0.0005 | -0.0008 | -0.0002 |
-| R6 | Sp6 closes | 0.2677 | 0.2037 | 0.3517 |
-| B6 | none | -0.0004 | -0.0011 | 0.0003 |
-| R7 | Sp7 closes | 0.5392 | 0.4101 | 0.7084 |
-| B7 | none | -0.0003 | -0.0014 | 0.0012 |
-| all steps | | 0.7842 | 0.5923 | 1.0493 |
-| TOP0 after B7 (mV) | | 3.064 | 2.315 | 4.099 |
+| B0 | VCM switches open | -1.5389 | -1.2847 | -1.8145 |
+| B1 | Sp1 closes | 0.1245 | 0.1022 | 0.1511 |
+| R2 | Sp2 closes | 0.1243 | 0.1006 | 0.1531 |
+| B2 | none | -0.0009 | -0.0009 | -0.0009 |
+| R3 | Sp3 closes | 0.2304 | 0.1845 | 0.2863 |
+| B3 | none | -0.0009 | -0.0009 | -0.0007 |
+| R4 | Sp4 closes | 0.2688 | 0.2144 | 0.3358 |
+| B4 | none | -0.0009 | -0.0009 | -0.0003 |
+| R5 | Sp5 closes | 0.4654 | 0.3683 | 0.5864 |
+| B5 | none | -0.0008 | -0.0009 | 0.0003 |
+| R6 | Sp6 closes | 0.7200 | 0.5694 | 0.9078 |
+| B6 | none | -0.0007 | -0.0009 | 0.0014 |
+| R7 | Sp7 closes | 0.8620 | 0.6856 | 1.0825 |
+| B7 | none | -0.0007 | -0.0009 | 0.0026 |
+| all steps | | 1.2516 | 0.9350 | 1.6911 |
+| TOP0 after B7 (mV) | | 4.888 | 3.652 | 6.605 |
 
 A closing NMOS draws its channel from the top plates and couples its rising gate onto
-them, so each Sp raises them. From Sp3 on the charge scales with the switch's width,
-and Sp7 moves 0.54 LSB at tt (3.4 fC). The figure in the design review, case C1 (-1.35
-fC for Sp7 at tt, bench prim_switch), is that of the switch turning off. The steps
-without a switch move less than 0.0015 LSB.
+them, so each Sp raises them; the charge scales with the switch's width, and Sp7 moves
+0.86 LSB at tt (5.5 fC). The VCM switches' opening lowers them by 1.54 LSB at tt, held
+as an offset from the first decision on; with the first sizes (VCM switches of TOP4 to
+TOP7 at 0.15 to 1.0 um, Sp1 to Sp3 at 0.15 um) the schematic gave -0.32 LSB there and
+0.54 LSB for Sp7. The figure in the design review, case C1 (-1.35 fC for Sp7 at tt,
+bench prim_switch), is that of the switch turning off. The steps without a switch move
+less than 0.003 LSB.
 
-The path of code 192 gives the same figures within 0.0016 LSB (ff_hot, B0) at every
+The path of code 192 gives the same figures within 0.0092 LSB (ff_hot, B0) at every
 step and corner, which is below 0.05 LSB. With the bottom plates held, though, the top
 plates sit near VCM at every join on both paths, while in a conversion the joined plates
 sit at the step's residue. A third conversion, code 63 with VCM 50 mV higher, gives each
-step's slope against the level of the top plates: -0.258 LSB/V for Sp7 at tt, -0.225 at
-ss_cold and -0.318 at ff_hot. Times the change of the model's residue between the two
-paths before each step (at most 504 mV, before B1), the slope estimates a change with
-the path of at most 0.0081 LSB (ff_hot, B1). Both figures are below 0.05 LSB.
+step's slope against the level of the top plates: -0.231 LSB/V for Sp7 at tt, -0.193 at
+ss_cold and -0.292 at ff_hot. Times the change of the model's residue between the two
+paths before each step, the slope estimates a change with the path of at most 0.018 LSB
+(ff_hot, R3). Both figures are below 0.05 LSB.
 
 The command
 
@@ -484,26 +488,24 @@ At DONE the VCM switches and every Sp close, and 5 ns later every bottom plate g
 VSS (second review case C4). capdac_reset converts code 255 and then code 0 and takes
 the lowest and highest voltage of the eight top plates over each window from the start
 of sampling to the start of the next sampling. The bars are -0.3 V and VDD + 0.3 V. The
-figures of `signoff sim signoff/slice.toml capdac_reset --schematic --corner
-tt,ss_cold,ff_cold -j 2 --out build/sim/capdac_reset` are given in the table below, in
+figures of `signoff sim signoff/slice.toml capdac_reset --corner tt,ss_cold,ff_cold -j 3
+--out build/sim/capdac_reset` on the extracted netlist are given in the table below, in
 volts.
 
 | corner | code 255, lowest | code 255, highest | code 0, lowest | code 0, highest | VDD + 0.3 |
 |---|---|---|---|---|---|
-| tt | -0.355 | 1.082 | 0.098 | 0.626 | 1.50 |
-| ss_cold | -0.297 | 1.222 | 0.091 | 0.693 | 1.38 |
-| ff_cold | -0.366 | 0.972 | 0.108 | 0.626 | 1.62 |
+| tt | -0.062 | 0.605 | 0.236 | 0.507 | 1.50 |
+| ss_cold | -0.039 | 0.926 | 0.227 | 0.514 | 1.38 |
+| ff_cold | -0.080 | 0.536 | 0.240 | 0.500 | 1.62 |
 
-At code 255 the top plates go below -0.3 V at tt (by 55 mV) and at ff_cold (by 66 mV),
-which misses the bar. At ss_cold they stay 3 mV inside it. The lowest point is TOP4,
-0.2 ns after every bottom plate has been sent to VSS, before the eight VCM switches can
-draw the charge of the array's 1.6 pF. Behind the small Sp1 to Sp3, TOP1 to TOP3 stay
-higher (-0.014 to -0.291 V at tt). The reset order leaves a smaller excursion than the
-wrong order (-0.635 V at tt on the array alone, bench case_reset), but does not keep the
-top plates within the bar. At B0 TOP0 reaches -0.151 V at tt, with C-1L and C-1R alone
-on it. The highest point is TOP5 at the start of sampling of code 255, 0.7 ns after the
-bottom plates go from VSS to VIN, within VDD + 0.3 V at every corner. Code 0 stays
-between 0.09 and 0.70 V.
+Every top plate stays within the bars at the three corners, the lowest being -0.080 V
+at ff_cold after code 255. With the reset order the eight VCM switches must draw the
+charge of the array's 1.6 pF as every bottom plate falls. With the first sizes (VCM
+switches of TOP4 to TOP7 at 0.15, 0.25, 0.50 and 1.0 um, Sp1 to Sp3 at 0.15 um) the
+schematic went to -0.355 V at tt and -0.366 V at ff_cold, TOP4 lowest; with the sizes
+of section 9 the schematic reads -0.188 V at tt. The extracted netlist dips less than
+the schematic, because the resistance of the group tracks slows the bottom plates'
+fall. The wrong order leaves -0.635 V at tt on the array alone (bench case_reset).
 
 ## 14. Sampling after the reset
 
@@ -515,22 +517,24 @@ moves to the next input 10 ns after the sampler opens, so it has settled before 
 next sampling starts. The two samplings last 600 ns. The time is taken to the last
 crossing of 0.5 LSB by the error of the charge that VCM gives the top plates, over the
 array's capacitance, against the 250 ns budget. The figures of `signoff sim
-signoff/slice.toml capdac_sampling --schematic --corner ss_cold,ff_hot -j 2 --out
-build/sim/capdac_sampling` are given in the table below.
+signoff/slice.toml capdac_sampling --corner ss_cold,ff_hot -j 2 --out
+build/sim/capdac_sampling` on the extracted netlist are given in the table below.
 
 | corner | 255 after 0 (ns) | error at 250 ns (LSB) | 0 after 255 (ns) | error at 250 ns (LSB) | COL, upper input (V) | follower current (uA) |
 |---|---|---|---|---|---|---|
-| ss_cold | 158.7 | 0.043 | 84.4 | 0.038 | 0.959 | 22.3 |
-| ff_hot | 170.5 | 0.047 | 81.0 | 0.033 | 0.998 | 20.5 |
+| ss_cold | 196.3 | 0.114 | 82.8 | 0.014 | 0.985 | 18.5 |
+| ff_hot | 212.9 | 0.200 | 67.8 | 0.042 | 0.998 | 20.5 |
 
 Both cases settle within 250 ns at both corners, the worst being 255 after 0 at ff_hot,
-170.5 ns. At ss_cold COL reached 0.959 V in place of 0.998 V, with 22.3 uA in the
-follower in place of 20 uA. The follower's gate is set by a DC search, and the sink
+212.9 ns; the schematic gave 170.5 ns there with the first switch sizes. At ss_cold COL
+reached 0.985 V in place of 0.998 V, with 18.5 uA in the follower in place of 20 uA.
+The follower's gate is set by a DC search, and the sink
 carries another current in the transient. colsink_mirror joins its mirror gate to IBIAS
 through a 0.3 um NMOS whose gate is at VDD, and at ss_cold (VDD 1.08 V) that switch
 barely conducts at the diode's voltage, so the mirror gate keeps the level that the
-earlier inputs left. The upper input at ss_cold is thus 39 mV (10 LSB) low. That
-shortens the sampling by about ln(0.998 / 0.959) = 0.04 time constants, about 1 ns.
+earlier inputs left. The upper input at ss_cold is thus 13 mV (3.3 LSB) low, which
+shortens the sampling by about ln(0.998 / 0.985) = 0.013 time constants, well under
+1 ns. The column sink of the slice (unbuilt:cell:colsink) replaces this fixture.
 
 ## 15. Energy of one conversion
 
