@@ -54,8 +54,11 @@ covers each, are listed in the table below.
      - VCM at most 0.3 V, NMOS series and VCM switches, PMOS-input comparator. Ron of
        Sp7 at most 3.5 kOhm at ss_cold.
      - Bench prim_switch on nsw_sp7 at ss_cold gives 1.62 kOhm at 0.3 V
-       (doc/primitives.md). The R7 join on the extracted capdac is not run yet:
-       unbuilt:cell:capdac.
+       (doc/primitives.md). Bench capdac_join on the extracted capdac (``signoff sim
+       signoff/slice.toml capdac_join``, doc/capdac.md section 11): TOP0 within 0.5
+       LSB after the R7 join in 13.30 ns at tt, 17.01 ns at ss_cold and 17.41 ns at
+       ss_hot, a miss of the 15 ns DAC budget at the ss corners, listed under
+       slice:spec:t_conv.
    * - DR2
      - Floating top plates of sections not yet appended leave the rails when shared
        bottom plates swing by VREF (a top plate at 0.3 V reaches -0.7 V).
@@ -127,8 +130,12 @@ covers each, are listed in the table below.
        to that step's residue in the linearity loop. Redundancy covers the changes
        from step to step, so no dummy switches are planned.
      - Bench prim_switch on nsw_sp7, 50 ps gate edge onto 0.1 pF at 0.3 V: -1.35 fC
-       at tt, -1.54 fC at ff_hot (doc/primitives.md), about 0.27 LSB of the whole
-       array at bcs. The case holds: slice:spec:lin_yield, unbuilt:cell:capdac.
+       at tt, -1.54 fC at ff_hot (doc/primitives.md). Bench capdac_charge on the
+       extracted capdac at tt, ss_cold and ff_hot (doc/capdac.md section 12, table
+       doc/capdac_charge.csv): -1.54 LSB at the VCM switches' opening and +0.86 LSB at
+       Sp7's closing at tt, the same within 0.0092 LSB on the paths of codes 63 and
+       192. The linearity command that reads the table is not built:
+       slice:spec:lin_yield.
    * - C2
      - In power-down the pixel follower lifts COL above VDD. An off PMOS of a
        transmission gate on COL then conducts from its source.
@@ -156,8 +163,11 @@ covers each, are listed in the table below.
      - Reset order: the VCM switches and every Sp close first, then the bottom plates
        go to VSS. The VCM switches stay closed until sampling ends.
      - Bench case_reset on the extracted array: the top plates go from 0.292 V to
-       -0.635 V at tt and to -0.630 V at ff_cold (-0.666 and -0.662 V on the first
-       array). The case holds: unbuilt:fsm:sar.
+       -0.635 V at tt and to -0.630 V at ff_cold with the wrong order. Bench
+       capdac_reset on the extracted capdac with the order of the fix, codes 255 and
+       0: lowest -0.062 V at tt, -0.039 V at ss_cold, -0.080 V at ff_cold, -0.093 V at
+       the crossing ff_hot_wcs (doc/capdac.md sections 13 and 16). The FSM that
+       keeps the order is not built: unbuilt:fsm:sar.
    * - C5
      - Conversion time is only run at mid-code inputs, and the decision time-out has
        no value. An input on a major-carry transition meets near-metastable
@@ -174,10 +184,11 @@ covers each, are listed in the table below.
        at most 2 kOhm over 0 to 1.0 V, DAC delay budget 15 ns.
      - Bench sampler_settle, row sampler_sampling at every corner: the sampled
        charge through the sampler and all 30 group drivers, from the pixel follower
-       with 20 uA through colsink_mirror, settles to 0.5 LSB in at most 245.1 ns
-       over the seven corners, at ss_hot with COL at 1.0 V, on the array of finding
-       A1 (doc/sampler.md section 5). Finding S4 gives the layout fix that it needed. The column sink of the slice is not built:
-       unbuilt:cell:colsink.
+       with 20 uA through colsink_mirror, settles to 0.5 LSB within 250 ns over the
+       seven corners (doc/sampler.md section 5); finding S4 gives the layout fix that
+       it needed. Bench capdac_sampling on the extracted capdac, 255 after 0 and 0
+       after 255 (doc/capdac.md section 14): 196.3 ns at ss_cold and 212.9 ns at
+       ff_hot. The column sink of the slice is not built: unbuilt:cell:colsink.
    * - DR11
      - VALID taken after the SR latch stays 1 between decisions, so the FSM reads the
        old decision or runs into the time-out.
@@ -471,10 +482,22 @@ width, gave the findings listed in the table below.
        (B7_0) and the weights-only DNL from 0.328 to 0.375 LSB.
      - medium
      - Metal3 shields on VSS under the drops at both edges of the channel: worst
-       -0.069 Cu. The DNL of the wiring stays 0.375 LSB, 0.22 LSB below the bar
+       -0.072 Cu. The DNL of the wiring stays 0.375 LSB, 0.22 LSB below the bar
        before mismatch; the linearity command on the slice decides it.
      - ``make check-weights`` in CI (doc/capdac.md sections 5 and 6);
        slice:spec:lin_yield.
+   * - A10
+     - On the extracted capdac one conversion draws 4.1 pJ at tt (VREF 1.89 pJ, VDD
+       2.20 pJ), 5.2 times the model's VREF energy, against 1.0 pJ on the schematic.
+       The groups' wiring sums to 6.0 pF, mostly group to group (B7_0 to B7_1
+       148.6 fF), and the gate lines and the drivers' inner nodes add to VDD's share.
+       With the comparator's 1.7 pJ budget the slice would pass 5 pJ.
+     - high
+     - Open. The tracks run at the least pitch under the array, stacked in the
+       channel and at 0.48 um over the driver stack; spacing them, a shorter stack
+       and shorter gate lines are the candidates. The driver steps in capdac (16.5 ns
+       at ss_hot) share the cause.
+     - Bench capdac_energy (doc/capdac.md section 15); slice:spec:energy.
 
 The reviewer also raised TOP0 to TOP2 units beyond the flank that would need a
 TopMetal2 lane. That does not occur: those units sit in the flank's columns and join it

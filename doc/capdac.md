@@ -121,7 +121,7 @@ through a TopVia2 onto a TopMetal1 pad under their lanes. The Metal5 jogs that c
 each drop to its trunk run at heights of their own. The halves of TOP1 and TOP2 join on
 their trunks. Below the drops of each edge, Metal3 strips on VSS shield the group tracks
 from the drops and jogs of the top plates; they took the worst weight error from
--0.106 to -0.074 Cu.
+-0.106 to -0.074 Cu (-0.072 Cu on the twelve-row channel).
 
 The top plates of different sections couple through their wiring (TOP3 to TOP4 3.45 fF,
 TOP4 to TOP7 2.91 fF, TOP5 to TOP6 5.91 fF). This coupling does not change a decision.
@@ -163,43 +163,43 @@ top plate. Its ideal share is its unit count times the array's mean unit. The ow
 reads signoff's extracted netlist at tt and fails when a group lies more than 0.1 Cu from
 its share; a weight error of 0.1 Cu is about 0.1 LSB of DNL. It refuses a unit that joins
 a group to another section's top plate, a group whose unit count differs from eq. (2), a
-device that is not a unit and an unreadable card. The mean unit is 6.7331 fF. The figures
+device that is not a unit and an unreadable card. The mean unit is 6.7334 fF. The figures
 are given in the table below, the largest errors first.
 
 | group | units | to all top plates (fF) | share (fF) | error (fF) | error (Cu) |
 |---|---|---|---|---|---|
-| B7_0 | 64 | 430.458 | 430.922 | -0.4631 | -0.0688 |
-| B6_0 | 32 | 215.046 | 215.461 | -0.4145 | -0.0616 |
-| B7_5 | 2 | 13.822 | 13.466 | 0.3557 | 0.0528 |
-| B7_4 | 4 | 27.258 | 26.933 | 0.3252 | 0.0483 |
-| B7_1 | 32 | 215.140 | 215.461 | -0.3210 | -0.0477 |
-| B4_0 | 8 | 53.577 | 53.865 | -0.2880 | -0.0428 |
-| B6_3 | 4 | 27.210 | 26.933 | 0.2776 | 0.0412 |
-| B7_2 | 16 | 107.992 | 107.730 | 0.2616 | 0.0388 |
-| B5_2 | 4 | 27.180 | 26.933 | 0.2474 | 0.0367 |
-| B7_3 | 8 | 54.094 | 53.865 | 0.2292 | 0.0340 |
-| B6_5 | 2 | 13.680 | 13.466 | 0.2133 | 0.0317 |
-| B3_1 | 2 | 13.255 | 13.466 | -0.2113 | -0.0314 |
-| B2_1 | 2 | 13.257 | 13.466 | -0.2092 | -0.0311 |
-| B4_1 | 4 | 27.093 | 26.933 | 0.1601 | 0.0238 |
-| B1 | 2 | 13.317 | 13.466 | -0.1496 | -0.0222 |
-| B5_1 | 8 | 53.724 | 53.865 | -0.1407 | -0.0209 |
-| B6_2 | 8 | 54.005 | 53.865 | 0.1394 | 0.0207 |
-| B5_3 | 2 | 13.604 | 13.466 | 0.1377 | 0.0205 |
-| B6_4 | 2 | 13.593 | 13.466 | 0.1270 | 0.0189 |
-| B5_0 | 16 | 107.613 | 107.730 | -0.1172 | -0.0174 |
-| B2_0 | 2 | 13.361 | 13.466 | -0.1048 | -0.0156 |
-| B3_2 | 2 | 13.382 | 13.466 | -0.0846 | -0.0126 |
-| BC1R | 1 | 6.662 | 6.733 | -0.0715 | -0.0106 |
-| B5_4 | 2 | 13.527 | 13.466 | 0.0607 | 0.0090 |
-| B6_1 | 16 | 107.781 | 107.730 | 0.0510 | 0.0076 |
-| B4_3 | 2 | 13.516 | 13.466 | 0.0498 | 0.0074 |
-| B7_6 | 2 | 13.432 | 13.466 | -0.0339 | -0.0050 |
-| B4_2 | 2 | 13.500 | 13.466 | 0.0334 | 0.0050 |
-| BC1L | 1 | 6.703 | 6.733 | -0.0301 | -0.0045 |
-| B3_0 | 4 | 26.903 | 26.933 | -0.0296 | -0.0044 |
+| B7_0 | 64 | 430.458 | 430.940 | -0.4813 | -0.0715 |
+| B6_0 | 32 | 215.047 | 215.470 | -0.4229 | -0.0628 |
+| B7_5 | 2 | 13.826 | 13.467 | 0.3587 | 0.0533 |
+| B7_1 | 32 | 215.143 | 215.470 | -0.3269 | -0.0486 |
+| B7_4 | 4 | 27.258 | 26.934 | 0.3243 | 0.0482 |
+| B4_0 | 8 | 53.583 | 53.867 | -0.2845 | -0.0423 |
+| B6_3 | 4 | 27.214 | 26.934 | 0.2803 | 0.0416 |
+| B7_2 | 16 | 107.992 | 107.735 | 0.2570 | 0.0382 |
+| B5_2 | 4 | 27.185 | 26.934 | 0.2510 | 0.0373 |
+| B7_3 | 8 | 54.098 | 53.867 | 0.2301 | 0.0342 |
+| B6_5 | 2 | 13.683 | 13.467 | 0.2159 | 0.0321 |
+| B3_1 | 2 | 13.256 | 13.467 | -0.2112 | -0.0314 |
+| B2_1 | 2 | 13.257 | 13.467 | -0.2095 | -0.0311 |
+| B4_1 | 4 | 27.105 | 26.934 | 0.1708 | 0.0254 |
+| B1 | 2 | 13.317 | 13.467 | -0.1501 | -0.0223 |
+| B5_1 | 8 | 53.725 | 53.867 | -0.1423 | -0.0211 |
+| B5_3 | 2 | 13.605 | 13.467 | 0.1378 | 0.0205 |
+| B6_2 | 8 | 54.005 | 53.867 | 0.1375 | 0.0204 |
+| B6_4 | 2 | 13.593 | 13.467 | 0.1264 | 0.0188 |
+| B5_0 | 16 | 107.618 | 107.735 | -0.1171 | -0.0174 |
+| B2_0 | 2 | 13.363 | 13.467 | -0.1038 | -0.0154 |
+| B3_2 | 2 | 13.387 | 13.467 | -0.0802 | -0.0119 |
+| BC1R | 1 | 6.663 | 6.733 | -0.0702 | -0.0104 |
+| B5_4 | 2 | 13.532 | 13.467 | 0.0648 | 0.0096 |
+| B6_1 | 16 | 107.786 | 107.735 | 0.0511 | 0.0076 |
+| B4_3 | 2 | 13.517 | 13.467 | 0.0498 | 0.0074 |
+| B4_2 | 2 | 13.502 | 13.467 | 0.0349 | 0.0052 |
+| B7_6 | 2 | 13.433 | 13.467 | -0.0339 | -0.0050 |
+| BC1L | 1 | 6.703 | 6.733 | -0.0304 | -0.0045 |
+| B3_0 | 4 | 26.908 | 26.934 | -0.0262 | -0.0039 |
 
-Every group lies within 0.069 Cu of its share, the worst being B7_0 at -0.0688 Cu.
+Every group lies within 0.071 Cu of its share, the worst being B7_0 at -0.0715 Cu.
 
 Three changes of the wiring brought the worst error of the first array from -0.264 Cu
 (B7_0) to +0.053 Cu (B7_2), each run through the same command. Flank units whose two plates were both on
@@ -231,7 +231,7 @@ steps, 64 points an LSB. The figures are given in the table below.
 | peak DNL | 0.375 LSB |
 | peak INL | 0.371 LSB |
 | missing codes | none |
-| samples at which the code falls back | 17 |
+| samples at which the code falls back | 15 |
 
 The wiring alone thus takes 0.38 LSB of the 0.6 LSB DNL bar before any mismatch; the
 array with its one-row channel gave 0.328 and 0.278 LSB. The loop
@@ -358,11 +358,12 @@ the state that the previous conversion leaves. VCM is 0.3 V and VREF 1.0 V. Exce
 capdac_sampling, COL comes from an ideal source at the centre of each code, and it moves
 to the next code 5 ns after DONE.
 
-The layout of capdac was finished while these testbenches were written. Every figure
-below comes from the schematic netlist (`--schematic`). The runs on the extracted
-netlist (parasitics "rc") are given in section 16. The testbenches, their simulated
-time and the wall time of each run (two corners at a time) are given in the table
-below.
+The figures of sections 11 to 15 come from the extracted netlist (parasitics "rc")
+unless a table says schematic; the schematic runs with the first switch sizes of
+section 9 are kept where they show what the sizing changed. The testbenches, their
+simulated time and the wall time of each schematic run (two corners at a time) are
+given in the table below. A run on the extracted netlist takes 10 to 20 minutes a
+corner.
 
 | testbench | conversions | simulated (ns) | corners run | wall time, schematic (s) |
 |---|---|---|---|---|
@@ -381,26 +382,28 @@ time that TOP0, or TOP7, lies more than 0.5 LSB (VREF/512) from its level at the
 the step, against the DAC's 15 ns. Four codes are converted. At codes 63 and 192 the two
 largest groups of section 7 move one way and the rest the other, and at codes 127 and
 128 the 64-unit group moves against the other 64 units. The figures of `signoff sim
-signoff/slice.toml capdac_join --schematic --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold,sf_cold,fs_cold -j 2 --out build/sim/capdac_join` are
-given in the table below, in ns.
+signoff/slice.toml capdac_join --corner ss_cold,tt,ss_hot,sf_cold,ff_hot,ff_cold,fs_cold
+-j 3 --out build/sim/capdac_join` on the extracted netlist are given in the table below,
+in ns.
 
 | corner | TOP0, code 63 | code 127 | code 128 | code 192 | TOP7, worst code | worst |
 |---|---|---|---|---|---|---|
-| tt | 7.82 | 7.80 | 11.03 | 10.11 | 6.88 | 11.03 |
-| ss_hot | 12.91 | 15.47 | 20.23 | 18.96 | 11.10 | 20.23 |
-| ss_cold | 16.87 | 19.21 | 22.18 | 20.95 | 11.81 | 22.18 |
-| ff_hot | 6.22 | 6.49 | 8.12 | 7.39 | 5.72 | 8.12 |
-| ff_cold | 5.84 | 6.01 | 7.25 | 6.56 | 4.89 | 7.25 |
-| sf_cold | 13.75 | 15.36 | 16.74 | 15.72 | 9.28 | 16.74 |
-| fs_cold | 5.71 | 7.12 | 13.78 | 12.96 | 8.44 | 13.78 |
+| tt | 13.30 | 10.74 | 13.12 | 11.60 | 11.10 | 13.30 |
+| ss_hot | 16.25 | 11.52 | 17.41 | 16.20 | 11.84 | 17.41 |
+| ss_cold | 14.85 | 13.68 | 17.01 | 15.89 | 10.60 | 17.01 |
+| ff_hot | 11.26 | 9.06 | 11.35 | 9.97 | 9.83 | 11.35 |
+| sf_cold | 9.47 | 13.09 | 13.26 | 12.81 | 7.84 | 13.26 |
 
-The join misses the 15 ns budget at ss_hot, ss_cold and sf_cold, by 7.18 ns at
-ss_cold (code 128). It meets it at tt, ff_hot, ff_cold and fs_cold. TOP7 settles
-within 11.81 ns at every corner, and TOP0 settles up to 10.4 ns after it. TOP0 follows
-the join through Sp1 to Sp6, whose NMOS channels are weakest at the corners with slow NMOS
-(ss and sf) with their sources near VCM. fs_cold, with fast NMOS and slow PMOS, meets
-the bar. The misses stand, and the design is not changed here.
+The join misses the 15 ns budget at ss_hot and ss_cold, by 2.41 ns at ss_hot (code 128),
+and meets it at tt, ff_hot and sf_cold. The runs at ff_cold and fs_cold had not ended
+when these notes were written. TOP7 settles within 11.84 ns at every corner run, and
+TOP0 follows it through the series ladder. With the first ladder (Sp1 to Sp3 at 0.15
+um, Sp4 0.3, Sp5 0.5, Sp6 1.0, Sp7 2 x 1.0 um) the schematic took 22.18 ns at ss_cold;
+the ladder of section 9 takes 12.06 ns there on the schematic and 17.01 ns on the
+extracted netlist, whose trunks, drops and switch wiring add 13 to 26 fF to each small
+top plate. The miss is listed under slice:spec:t_conv. At a 17.4 ns DAC step the
+conversion of the plan's budget (250 + 14 x 45 ns) grows to 250 + 14 x 47.4 = 914 ns,
+within the 1000 ns of t_conv.
 
 After the last reset of the same run every group steps from VSS to VREF and back, with
 bench switches holding the eight top-plate ports at VCM. That is the drivers' worst
@@ -411,17 +414,17 @@ ns.
 
 | corner | 64-unit group (B7_0) | 8-unit group (B7_3) |
 |---|---|---|
-| tt | 7.33 / 4.30 | 5.52 / 1.36 |
-| ss_hot | 9.37 / 7.43 | 7.14 / 2.48 |
-| ss_cold | 8.15 / 6.81 | 6.18 / 2.22 |
-| ff_hot | 6.16 / 3.38 | 4.57 / 1.10 |
-| ff_cold | 5.43 / 2.77 | 4.01 / 0.86 |
-| sf_cold | 5.97 / 5.70 | 4.37 / 1.78 |
-| fs_cold | 6.85 / 4.88 | 5.17 / 1.48 |
+| tt | 13.52 / 8.33 | 13.64 / 2.41 |
+| ss_hot | 16.50 / 12.56 | 16.54 / 4.16 |
+| ss_cold | 14.58 / 11.55 | 14.14 / 3.89 |
+| ff_hot | 11.99 / 7.29 | 12.16 / 1.90 |
+| sf_cold | 11.51 / 10.18 | 10.20 / 3.20 |
 
-Every step settles within 15 ns, the slowest being the 64-unit rise at ss_hot, 9.37 ns.
-On the schematic the group tracks carry no wiring, which the extracted array adds (12.0
-ns for the 8-unit rise at ss_cold in grpdrv_settle).
+In capdac the rising steps miss 15 ns at ss_hot (16.54 ns, 8-unit group), where
+grpdrv_settle on the array alone reads 12.94 ns. The Metal5 tracks over the driver stack
+(0.48 um pitch, up to 390 um for B7_0) load each group, most the small ones far down the
+stack; the schematic reads 9.37 ns for the same step. This miss is listed under
+slice:spec:t_conv as well.
 
 ## 12. Switch charge of every step
 
@@ -545,30 +548,52 @@ of the next sampling. COL is not counted. The model's VREF energy for the same s
 at both codes. It is scaled by the array's mean unit, which the deck measures as the
 difference of the charge that VCM gives the top plates while sampling the two inputs,
 over the difference of the inputs. The figures of `signoff sim signoff/slice.toml
-capdac_energy --schematic --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_energy`
-are given in the table below, in fJ.
+capdac_energy --corner tt -j 1 --out build/sim/capdac_energy` on the extracted netlist,
+and of the same testbench on the schematic with the first switch sizes (`--schematic
+--corner tt,ss_cold,ff_hot`), are given in the table below, in fJ.
 
-| corner | unit (fF) | code | VREF | VDD | VCM | total | model, VREF | VREF / model |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6.321 | 63 | 363.5 | 650.1 | -0.2 | 1013.5 | 336.6 | 1.080 |
-| tt | 6.321 | 192 | 329.0 | 666.6 | -1.3 | 994.3 | 336.6 | 0.977 |
-| ss_cold | 6.920 | 63 | 395.1 | 508.9 | -0.1 | 904.0 | 368.5 | 1.072 |
-| ss_cold | 6.920 | 192 | 365.3 | 501.2 | -0.3 | 866.2 | 368.5 | 0.991 |
-| ff_hot | 5.714 | 63 | 335.8 | 1070.8 | 0.5 | 1407.1 | 304.3 | 1.103 |
-| ff_hot | 5.714 | 192 | 300.8 | 1098.6 | -1.4 | 1398.0 | 304.3 | 0.989 |
+| netlist | corner | unit (fF) | code | VREF | VDD | VCM | total | model, VREF | VREF / model |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | tt | 6.766 | 63 | 1890.0 | 2195.4 | -0.7 | 4084.7 | 360.3 | 5.245 |
+| extracted | tt | 6.766 | 192 | 1921.9 | 2244.1 | -0.3 | 4165.7 | 360.3 | 5.334 |
+| schematic | tt | 6.321 | 63 | 363.5 | 650.1 | -0.2 | 1013.5 | 336.6 | 1.080 |
+| schematic | tt | 6.321 | 192 | 329.0 | 666.6 | -1.3 | 994.3 | 336.6 | 0.977 |
+| schematic | ss_cold | 6.920 | 63 | 395.1 | 508.9 | -0.1 | 904.0 | 368.5 | 1.072 |
+| schematic | ss_cold | 6.920 | 192 | 365.3 | 501.2 | -0.3 | 866.2 | 368.5 | 0.991 |
+| schematic | ff_hot | 5.714 | 63 | 335.8 | 1070.8 | 0.5 | 1407.1 | 304.3 | 1.103 |
+| schematic | ff_hot | 5.714 | 192 | 300.8 | 1098.6 | -1.4 | 1398.0 | 304.3 | 0.989 |
 
-At tt the VREF energy lies 8.0 % above the model at code 63 and 2.3 % below it at code
-192, within the 20 % of the comparison. The model gives both codes the same energy,
-while the simulation draws 35 fJ more at code 63. The drivers' own drain capacitance on
-each bottom plate and their cross-conduction are not in the model (Group drivers, VCM
-switches and control buffers, section 3). VDD gives 0.5 to 1.1 pJ a conversion, through
-the 30 drivers' logic, the 8 control buffers and the sampler's boost, and it is the
-largest share. At ff_hot it is 1.65 times the figure at tt, more than the 1.21 that
-VDD^2 alone gives. VCM gives and takes back
-nearly the same charge, so its net energy stays within 1.4 fJ.
+On the schematic the VREF energy lies within 8 % of the model, inside the 20 % of the
+comparison. On the extracted netlist it is 5.2 to 5.3 times the model, which misses the
+comparison, and the DAC draws 4.1 pJ a conversion at tt against the slice's 5 pJ for
+everything. The wiring of the bottom plates explains the VREF share: the wiring capacitance of the
+30 groups sums to 6.0 pF (each coupling counted from both of its groups), nearly all of
+it from group to group, against 1.7 pF of units. The figures come from `python3 -m
+phoslice.bench.netcap --join-resistors build/signoff/slice/netlists/capdac.spice` on
+the groups' nets. B7_0 alone couples 324.5 fF to the other
+groups, 148.6 fF of it to B7_1: the tracks run side by side at 0.44 um pitch under the
+array, on two stacked layers in the channel, and at 0.48 um on Metal5 over the driver
+stack. Each group that switches against its neighbours charges that coupling from
+VREF, which the model does not hold. VDD gives 2.2 pJ in place of 0.65 pJ: the eight
+gate lines from the buffers (about 50 to 70 fF each over 450 um) and the drivers' inner
+nodes (3 to 7 fF each) add to what the schematic drew. The miss is a finding of the
+design review (A10) and stands against slice:spec:energy, which the slice's convert
+deck measures.
 
-## 16. Runs on the extracted netlist
+## 16. Corner crossings
 
-The runs of the five testbenches on signoff's extraction of capdac (parasitics "rc")
-have not finished yet. Until they do, every figure of sections 11 to 15 holds for the
-schematic only.
+The shortest testbench of the assembled DAC, capdac_reset, ran once at the corner
+crossings of the plan, on the extracted netlist, with a configuration outside the
+repository that includes signoff/slice.toml and adds the three corners (ff at 1.08 V and
+85 C with bcs; ss at 1.08 V and -40 C with bcs; ff at 1.32 V and 85 C with wcs). The
+lowest and highest top-plate voltages over both windows are given in the table below,
+in volts.
+
+| corner | lowest | highest |
+|---|---|---|
+| ff_lowv_hot | -0.062 | 0.635 |
+| ss_cold_bcs | -0.028 | 0.857 |
+| ff_hot_wcs | -0.093 | 0.550 |
+
+Every top plate stays within -0.3 V and VDD + 0.3 V at the crossings. No CI run repeats
+them.
