@@ -392,11 +392,12 @@ in ns.
 | ss_hot | 16.25 | 11.52 | 17.41 | 16.20 | 11.84 | 17.41 |
 | ss_cold | 14.85 | 13.68 | 17.01 | 15.89 | 10.60 | 17.01 |
 | ff_hot | 11.26 | 9.06 | 11.35 | 9.97 | 9.83 | 11.35 |
+| ff_cold | 10.41 | 8.34 | 10.29 | 8.93 | 9.16 | 10.41 |
 | sf_cold | 9.47 | 13.09 | 13.26 | 12.81 | 7.84 | 13.26 |
+| fs_cold | 13.13 | 7.48 | 13.61 | 12.38 | 9.83 | 13.61 |
 
 The join misses the 15 ns budget at ss_hot and ss_cold, by 2.41 ns at ss_hot (code 128),
-and meets it at tt, ff_hot and sf_cold. The runs at ff_cold and fs_cold had not ended
-when these notes were written. TOP7 settles within 11.84 ns at every corner run, and
+and meets it at tt, ff_hot, ff_cold, sf_cold and fs_cold. TOP7 settles within 11.84 ns at every corner run, and
 TOP0 follows it through the series ladder. With the first ladder (Sp1 to Sp3 at 0.15
 um, Sp4 0.3, Sp5 0.5, Sp6 1.0, Sp7 2 x 1.0 um) the schematic took 22.18 ns at ss_cold;
 the ladder of section 9 takes 12.06 ns there on the schematic and 17.01 ns on the
@@ -418,7 +419,9 @@ ns.
 | ss_hot | 16.50 / 12.56 | 16.54 / 4.16 |
 | ss_cold | 14.58 / 11.55 | 14.14 / 3.89 |
 | ff_hot | 11.99 / 7.29 | 12.16 / 1.90 |
+| ff_cold | 10.72 / 6.23 | 10.36 / 1.59 |
 | sf_cold | 11.51 / 10.18 | 10.20 / 3.20 |
+| fs_cold | 12.74 / 9.23 | 12.64 / 2.66 |
 
 In capdac the rising steps miss 15 ns at ss_hot (16.54 ns, 8-unit group), where
 grpdrv_settle on the array alone reads 12.94 ns. The Metal5 tracks over the driver stack

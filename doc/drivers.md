@@ -184,7 +184,9 @@ the 64-unit group's rise.
 
 Every group settles within the DAC's 15 ns at every corner. The worst is ss_hot, 12.94
 ns for the 64-unit rise, 2.06 ns inside the bar. In the previous layout it was 14.08 ns,
-for the 8-unit rise, which now takes 10.26 ns there.
+for the 8-unit rise, which now takes 10.26 ns there. On the array with the twelve-row channel of the assembled DAC the row
+grpdrv_settle reads 13.17 ns at ss_hot in `signoff run signoff/slice.toml` (the run of
+.ci/run on a clean clone).
 
 The energy that VREF gives the 64-unit group in one VSS to VREF step is compared below
 with C V^2. C is the group's 64 units (the hand value of the device) plus the

@@ -232,6 +232,11 @@ Against the budget of 250 ns, the worst corner, ss_hot with COL at 1.0 V, leaves
 new routing puts 1.9 fF more on VIN but 8.1 fF less on G, 7.4 fF less on TP and 15.2 fF
 less on BP, and all four move with VIN while the switch tracks.
 
+These figures were taken with the drivers of the first layout and the array with a
+one-row channel. With the framed drivers and the twelve-row channel of the assembled DAC
+(Capacitor array, section 4), the row sampler_sampling reads 236.39 ns at ss_hot in
+`signoff run signoff/slice.toml` (the run of .ci/run on a clean clone).
+
 The first layout of the group drivers ran SEL and its two inverted copies on Metal4
 beside the VIN and BOT lanes. That wiring added about 16 fF a driver to VIN and BOT, and
 with the drivers' devices 626 fF on the VIN line beside the array's 2086.5 fF, and
