@@ -306,6 +306,17 @@ def capdac_charge() -> str:
     return text
 
 
+def steady_body(events, conversions) -> str:
+    """Supplies at a steady VCM, COL from an ideal source, the control lines and the DAC."""
+    text = SUPPLIES + STEADY_VCM
+    text += input_source("Vcol", "col", conversions)
+    text += section("Control lines")
+    text += f"* from {seq.__name__} as composed by {COMMAND}\n"
+    text += sources(events)
+    text += section("DAC")
+    return text + dut()
+
+
 # ---- capdac_reset ------------------------------------------------------------
 
 RESET_CODES = (255, 0)
@@ -323,13 +334,7 @@ def capdac_reset() -> str:
 * source. The extremes of the eight top plates are taken over each window from the
 * start of sampling to the start of the next one.
 """
-    text += SUPPLIES + STEADY_VCM
-    text += input_source("Vcol", "col", conversions)
-    text += section("Control lines")
-    text += f"* from {seq.__name__} as composed by {COMMAND}\n"
-    text += sources(events)
-    text += section("DAC")
-    text += dut()
+    text += steady_body(events, conversions)
 
     text += section("Analyses")
     text += (f".control\ntran 0.1n {stop:g}n 0 0.5n\nlet vdd = v(vdd)[0]\n"
@@ -474,13 +479,7 @@ def capdac_energy() -> str:
 * sampling, taken as the difference between the two inputs, measures that unit
 * without the switches' own charge.
 """
-    text += SUPPLIES + STEADY_VCM
-    text += input_source("Vcol", "col", conversions)
-    text += section("Control lines")
-    text += f"* from {seq.__name__} as composed by {COMMAND}\n"
-    text += sources(events)
-    text += section("DAC")
-    text += dut()
+    text += steady_body(events, conversions)
 
     text += section("Analyses")
     text += (f".control\ntran 0.1n {stop:g}n 0 0.5n\n"
