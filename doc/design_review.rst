@@ -54,8 +54,11 @@ covers each, are listed in the table below.
      - VCM at most 0.3 V, NMOS series and VCM switches, PMOS-input comparator. Ron of
        Sp7 at most 3.5 kOhm at ss_cold.
      - Bench prim_switch on nsw_sp7 at ss_cold gives 1.62 kOhm at 0.3 V
-       (doc/primitives.md). The R7 join on the extracted capdac is not run yet:
-       unbuilt:cell:capdac.
+       (doc/primitives.md). Bench capdac_join on the extracted capdac (``signoff sim
+       signoff/slice.toml capdac_join``, doc/capdac.md section 11): TOP0 within 0.5
+       LSB after the R7 join in 13.30 ns at tt, 17.01 ns at ss_cold and 17.41 ns at
+       ss_hot, a miss of the 15 ns DAC budget at the ss corners, listed under
+       slice:spec:t_conv.
    * - DR2
      - Floating top plates of sections not yet appended leave the rails when shared
        bottom plates swing by VREF (a top plate at 0.3 V reaches -0.7 V).
@@ -127,8 +130,12 @@ covers each, are listed in the table below.
        to that step's residue in the linearity loop. Redundancy covers the changes
        from step to step, so no dummy switches are planned.
      - Bench prim_switch on nsw_sp7, 50 ps gate edge onto 0.1 pF at 0.3 V: -1.35 fC
-       at tt, -1.54 fC at ff_hot (doc/primitives.md), about 0.27 LSB of the whole
-       array at bcs. The case holds: slice:spec:lin_yield, unbuilt:cell:capdac.
+       at tt, -1.54 fC at ff_hot (doc/primitives.md). Bench capdac_charge on the
+       extracted capdac at tt, ss_cold and ff_hot (doc/capdac.md section 12, table
+       doc/capdac_charge.csv): -1.54 LSB at the VCM switches' opening and +0.86 LSB at
+       Sp7's closing at tt, the same within 0.0092 LSB on the paths of codes 63 and
+       192. The linearity command that reads the table is not built:
+       slice:spec:lin_yield.
    * - C2
      - In power-down the pixel follower lifts COL above VDD. An off PMOS of a
        transmission gate on COL then conducts from its source.
@@ -156,8 +163,11 @@ covers each, are listed in the table below.
      - Reset order: the VCM switches and every Sp close first, then the bottom plates
        go to VSS. The VCM switches stay closed until sampling ends.
      - Bench case_reset on the extracted array: the top plates go from 0.292 V to
-       -0.635 V at tt and to -0.630 V at ff_cold (-0.666 and -0.662 V on the first
-       array). The case holds: unbuilt:fsm:sar.
+       -0.635 V at tt and to -0.630 V at ff_cold with the wrong order. Bench
+       capdac_reset on the extracted capdac with the order of the fix, codes 255 and
+       0: lowest -0.062 V at tt, -0.039 V at ss_cold, -0.080 V at ff_cold, -0.093 V at
+       the crossing ff_hot_wcs (doc/capdac.md sections 13 and 16). The FSM that
+       keeps the order is not built: unbuilt:fsm:sar.
    * - C5
      - Conversion time is only run at mid-code inputs, and the decision time-out has
        no value. An input on a major-carry transition meets near-metastable
@@ -174,10 +184,11 @@ covers each, are listed in the table below.
        at most 2 kOhm over 0 to 1.0 V, DAC delay budget 15 ns.
      - Bench sampler_settle, row sampler_sampling at every corner: the sampled
        charge through the sampler and all 30 group drivers, from the pixel follower
-       with 20 uA through colsink_mirror, settles to 0.5 LSB in at most 245.1 ns
-       over the seven corners, at ss_hot with COL at 1.0 V, on the array of finding
-       A1 (doc/sampler.md section 5). Finding S4 gives the layout fix that it needed. The column sink of the slice is not built:
-       unbuilt:cell:colsink.
+       with 20 uA through colsink_mirror, settles to 0.5 LSB within 250 ns over the
+       seven corners (doc/sampler.md section 5); finding S4 gives the layout fix that
+       it needed. Bench capdac_sampling on the extracted capdac, 255 after 0 and 0
+       after 255 (doc/capdac.md section 14): 196.3 ns at ss_cold and 212.9 ns at
+       ff_hot. The column sink of the slice is not built: unbuilt:cell:colsink.
    * - DR11
      - VALID taken after the SR latch stays 1 between decisions, so the FSM reads the
        old decision or runs into the time-out.
@@ -304,8 +315,9 @@ Building the sampler and the group drivers gave the findings listed in the table
      - high
      - The switch and MIN sit in an isolated p-well on BP, the boost capacitor's
        bottom plate, which follows VIN while tracking and goes to VSS after the
-       gate has fallen. Gate to bulk is then the boost voltage, 1.18 V at most, and
-       Ron halves (0.454 kOhm at ss_cold).
+       gate has fallen. Gate to bulk is then the boost voltage, 1.19 V at most, and
+       Ron halves (0.342 kOhm at ss_cold on the framed layout, worst 0.368 kOhm at
+       ss_hot).
      - Bench sampler_ratings, row sampler_rating; tests/test_sampler.py
        (test_switch_bulk_follows_the_boost_bottom_plate).
    * - S2
@@ -318,9 +330,11 @@ Building the sampler and the group drivers gave the findings listed in the table
        group carrying 108 fF of coupling. The array at the slice's width (A1) puts 30
        tracks under 17 um at the least Metal2 pitch, with no room to shield or space
        them; a free slot parts the two 2-unit groups of section 7. On it the 8-unit
-       group takes 34.0 ns at ss_cold. Open.
+       group takes 32.4 ns at ss_cold on the framed drivers (34.0 ns before). In
+       capdac the tracks also run side by side on Metal5 over the driver stack.
+       Open.
      - Bench grpdrv_oppose (doc/drivers.md section 4). Listed under
-       unbuilt:cell:capdac.
+       slice:spec:t_conv.
    * - S3
      - At ss_cold the drivers' stacked pull-downs leave inner nodes held only by
        femtoamperes, and ngspice's time step crawls (0.6 ns of 45 ns in two
@@ -338,9 +352,29 @@ Building the sampler and the group drivers gave the findings listed in the table
      - VIN and BOT run outermost, 2 um beyond the logic lanes (quiet lanes). The
        select-line coupling of grpdrv_64 falls to 0.3 fF on VIN and 0.2 fF on BOT,
        and sampling took 240.4 ns at ss_hot on the first array (245.1 ns on the
-       array of finding A1).
+       array of finding A1). The framed drivers (A5) keep the quiet lanes, with 0.67
+       fF on VIN and 0.63 fF on BOT for grpdrv_64.
      - Bench sampler_settle, row sampler_sampling at every corner (doc/sampler.md
        section 5); tests/test_drivers.py (the quiet-lane tests).
+   * - S5
+     - The framed drivers first ran the NG and SELP tracks side by side; NG rising
+       pushed SELP 0.29 V past VDD, and grpdrv_ratings read 1.606 V at ff_cold.
+     - high
+     - NG and SELP one track height apart and their lanes a slot apart: 1.510 V at
+       ff_cold.
+     - Bench grpdrv_ratings, row grpdrv_rating at every corner (doc/drivers.md).
+   * - S6
+     - The row grpdrv_rating holds grpdrv_64 only. A copy of grpdrv_ratings on
+       grpdrv_2 with a bound on the loads of B7_5 (25 fF to ground, 86.4 fF to
+       neighbours stepping the other way in 2 ns) reads 1.651 V at tt and 1.701 V at
+       ff_hot, BOT to bulk of the output PMOS (1.614 and 1.676 V on the first
+       layout).
+     - medium
+     - None yet. The loads are a bound, since real neighbours step slower; a
+       small-driver ratings testbench with the neighbours' real edges is to be
+       written. Listed miss (doc/drivers.md).
+     - A copy of bench grpdrv_ratings run outside CI by the driver work; not a
+       testbench of the repository.
 
 
 5. Findings on the capacitor array
@@ -438,7 +472,7 @@ width, gave the findings listed in the table below.
        so the opening of the VCM switches would have moved TOP0 by tens of LSB.
      - high
      - TOP0's trunk lies between two Metal4 lines on VSS and the gate lines keep to
-       the trunks of the large top plates: 0.14 fF to the VCM gate line, 0.26 fF to
+       the trunks of the large top plates: 0.14 fF to the VCM gate line, 0.27 fF to
        Sp7's, 0.53 fF to every gate line together (doc/capdac.md section 9).
      - ``python3 -m phoslice.bench.netcap --join-resistors`` on signoff's extraction
        of capdac; testbench capdac_charge.
@@ -448,10 +482,22 @@ width, gave the findings listed in the table below.
        (B7_0) and the weights-only DNL from 0.328 to 0.375 LSB.
      - medium
      - Metal3 shields on VSS under the drops at both edges of the channel: worst
-       -0.069 Cu. The DNL of the wiring stays 0.375 LSB, 0.22 LSB below the bar
+       -0.072 Cu. The DNL of the wiring stays 0.375 LSB, 0.22 LSB below the bar
        before mismatch; the linearity command on the slice decides it.
      - ``make check-weights`` in CI (doc/capdac.md sections 5 and 6);
        slice:spec:lin_yield.
+   * - A10
+     - On the extracted capdac one conversion draws 4.1 pJ at tt (VREF 1.89 pJ, VDD
+       2.20 pJ), 5.2 times the model's VREF energy, against 1.0 pJ on the schematic.
+       The groups' wiring sums to 6.0 pF, mostly group to group (B7_0 to B7_1
+       148.6 fF), and the gate lines and the drivers' inner nodes add to VDD's share.
+       With the comparator's 1.7 pJ budget the slice would pass 5 pJ.
+     - high
+     - Open. The tracks run at the least pitch under the array, stacked in the
+       channel and at 0.48 um over the driver stack; spacing them, a shorter stack
+       and shorter gate lines are the candidates. The driver steps in capdac (16.5 ns
+       at ss_hot) share the cause.
+     - Bench capdac_energy (doc/capdac.md section 15); slice:spec:energy.
 
 The reviewer also raised TOP0 to TOP2 units beyond the flank that would need a
 TopMetal2 lane. That does not occur: those units sit in the flank's columns and join it

@@ -44,17 +44,17 @@ size is given in the table below, beside the first floor plan.
 
 | item | first floor plan | present floor plan |
 |---|---|---|
-| unit grid | 6 columns x 67 rows | 5 columns x 101 rows |
+| unit grid | 6 columns x 67 rows | 5 columns x 102 rows |
 | active columns | 4 | 3 |
-| bounding box (um) | 22.15 x 262.07 | 19.23 x 394.67 |
-| area (um2) | 5804.9 | 7589.5 |
+| bounding box (um) | 22.15 x 262.07 | 19.23 x 398.57 |
+| area (um2) | 5804.9 | 7664.5 |
 
 The bounding box holds the five TopMetal2 lanes (-0.52 to 17.48 um) and the VSS tie left
 of the ring (from -1.75 um), within the slice's 20 um stretch bar. The figures come from
 the built GDS and signoff's figure capdac_array.area_um2.
 
 The rows are, from the bottom: the ring, the lower half (43 rows), the lower flank, the
-channel (11 rows without units), the upper flank, the upper half (43 rows) and the ring.
+channel (12 rows without units), the upper flank, the upper half (43 rows) and the ring.
 A unit at active column c, row r of the upper half (rows counted from the channel) pairs
 with column 2 - c, row r of the lower half, so every group of 2 or more units is
 point-symmetric about the array centre, and its centroid offset is 0 pitches in x and y
@@ -95,7 +95,7 @@ channel on TopMetal2 lanes at x 8.48 (section 3), 4.48, 12.48, 16.48 and 0.48 um
 the lanes of the inner sections have ended, so no jog passes another lane. The lanes of
 sections 6 and 7 run over the ring columns.
 
-The channel is 11 rows high and holds no unit; the dummy ring stops at it, and each half
+The channel is 12 rows high and holds no unit; the dummy ring stops at it, and each half
 of the ring has its own TopVia1 from TopMetal1 to Metal5 and its own VSS label (the cell
 above joins them, `joined = ["VSS"]`). From the bottom, the channel holds the drops of
 the lower flank, the jogs of the group tracks into a bundle, the zone of the switches,
@@ -106,9 +106,9 @@ given in the table below, from the top of the lower flank plates (174.80 um).
 |---|---|---|---|
 | lower drops | 0.0 | 2.6 | TOP1 and TOP2 down from the flank on TopMetal1, Metal5 jogs to their trunks |
 | fan-in | 2.9 | 9.9 | 15 levels of jogs, 0.5 um apart |
-| switches | 10.5 | 27.4 | Metal1 to Metal3 free right of x 4.95 um |
-| fan-out | 28.0 | 35.0 | the same 15 levels, mirrored |
-| upper drops | 35.4 | 43.6 | TOP0 to TOP2 from the flank, TOP3 to TOP7 from their lanes |
+| switches | 10.5 | 31.3 | Metal1 to Metal3 free right of x 4.95 um |
+| fan-out | 31.9 | 38.9 | the same 15 levels, mirrored |
+| upper drops | 39.3 | 47.5 | TOP0 to TOP2 from the flank, TOP3 to TOP7 from their lanes |
 
 The 30 group tracks cross the switch zone packed at the left, at x -1.55 to 4.61 um,
 fifteen on Metal2 and fifteen on Metal3 above them, at the tracks' pitch of 0.44 um
@@ -121,7 +121,7 @@ through a TopVia2 onto a TopMetal1 pad under their lanes. The Metal5 jogs that c
 each drop to its trunk run at heights of their own. The halves of TOP1 and TOP2 join on
 their trunks. Below the drops of each edge, Metal3 strips on VSS shield the group tracks
 from the drops and jogs of the top plates; they took the worst weight error from
--0.106 to -0.074 Cu.
+-0.106 to -0.074 Cu (-0.072 Cu on the twelve-row channel).
 
 The top plates of different sections couple through their wiring (TOP3 to TOP4 3.45 fF,
 TOP4 to TOP7 2.91 fF, TOP5 to TOP6 5.91 fF). This coupling does not change a decision.
@@ -163,43 +163,43 @@ top plate. Its ideal share is its unit count times the array's mean unit. The ow
 reads signoff's extracted netlist at tt and fails when a group lies more than 0.1 Cu from
 its share; a weight error of 0.1 Cu is about 0.1 LSB of DNL. It refuses a unit that joins
 a group to another section's top plate, a group whose unit count differs from eq. (2), a
-device that is not a unit and an unreadable card. The mean unit is 6.7331 fF. The figures
+device that is not a unit and an unreadable card. The mean unit is 6.7334 fF. The figures
 are given in the table below, the largest errors first.
 
 | group | units | to all top plates (fF) | share (fF) | error (fF) | error (Cu) |
 |---|---|---|---|---|---|
-| B7_0 | 64 | 430.458 | 430.922 | -0.4631 | -0.0688 |
-| B6_0 | 32 | 215.046 | 215.461 | -0.4145 | -0.0616 |
-| B7_5 | 2 | 13.822 | 13.466 | 0.3557 | 0.0528 |
-| B7_4 | 4 | 27.258 | 26.933 | 0.3252 | 0.0483 |
-| B7_1 | 32 | 215.140 | 215.461 | -0.3210 | -0.0477 |
-| B4_0 | 8 | 53.577 | 53.865 | -0.2880 | -0.0428 |
-| B6_3 | 4 | 27.210 | 26.933 | 0.2776 | 0.0412 |
-| B7_2 | 16 | 107.992 | 107.730 | 0.2616 | 0.0388 |
-| B5_2 | 4 | 27.180 | 26.933 | 0.2474 | 0.0367 |
-| B7_3 | 8 | 54.094 | 53.865 | 0.2292 | 0.0340 |
-| B6_5 | 2 | 13.680 | 13.466 | 0.2133 | 0.0317 |
-| B3_1 | 2 | 13.255 | 13.466 | -0.2113 | -0.0314 |
-| B2_1 | 2 | 13.257 | 13.466 | -0.2092 | -0.0311 |
-| B4_1 | 4 | 27.093 | 26.933 | 0.1601 | 0.0238 |
-| B1 | 2 | 13.317 | 13.466 | -0.1496 | -0.0222 |
-| B5_1 | 8 | 53.724 | 53.865 | -0.1407 | -0.0209 |
-| B6_2 | 8 | 54.005 | 53.865 | 0.1394 | 0.0207 |
-| B5_3 | 2 | 13.604 | 13.466 | 0.1377 | 0.0205 |
-| B6_4 | 2 | 13.593 | 13.466 | 0.1270 | 0.0189 |
-| B5_0 | 16 | 107.613 | 107.730 | -0.1172 | -0.0174 |
-| B2_0 | 2 | 13.361 | 13.466 | -0.1048 | -0.0156 |
-| B3_2 | 2 | 13.382 | 13.466 | -0.0846 | -0.0126 |
-| BC1R | 1 | 6.662 | 6.733 | -0.0715 | -0.0106 |
-| B5_4 | 2 | 13.527 | 13.466 | 0.0607 | 0.0090 |
-| B6_1 | 16 | 107.781 | 107.730 | 0.0510 | 0.0076 |
-| B4_3 | 2 | 13.516 | 13.466 | 0.0498 | 0.0074 |
-| B7_6 | 2 | 13.432 | 13.466 | -0.0339 | -0.0050 |
-| B4_2 | 2 | 13.500 | 13.466 | 0.0334 | 0.0050 |
-| BC1L | 1 | 6.703 | 6.733 | -0.0301 | -0.0045 |
-| B3_0 | 4 | 26.903 | 26.933 | -0.0296 | -0.0044 |
+| B7_0 | 64 | 430.458 | 430.940 | -0.4813 | -0.0715 |
+| B6_0 | 32 | 215.047 | 215.470 | -0.4229 | -0.0628 |
+| B7_5 | 2 | 13.826 | 13.467 | 0.3587 | 0.0533 |
+| B7_1 | 32 | 215.143 | 215.470 | -0.3269 | -0.0486 |
+| B7_4 | 4 | 27.258 | 26.934 | 0.3243 | 0.0482 |
+| B4_0 | 8 | 53.583 | 53.867 | -0.2845 | -0.0423 |
+| B6_3 | 4 | 27.214 | 26.934 | 0.2803 | 0.0416 |
+| B7_2 | 16 | 107.992 | 107.735 | 0.2570 | 0.0382 |
+| B5_2 | 4 | 27.185 | 26.934 | 0.2510 | 0.0373 |
+| B7_3 | 8 | 54.098 | 53.867 | 0.2301 | 0.0342 |
+| B6_5 | 2 | 13.683 | 13.467 | 0.2159 | 0.0321 |
+| B3_1 | 2 | 13.256 | 13.467 | -0.2112 | -0.0314 |
+| B2_1 | 2 | 13.257 | 13.467 | -0.2095 | -0.0311 |
+| B4_1 | 4 | 27.105 | 26.934 | 0.1708 | 0.0254 |
+| B1 | 2 | 13.317 | 13.467 | -0.1501 | -0.0223 |
+| B5_1 | 8 | 53.725 | 53.867 | -0.1423 | -0.0211 |
+| B5_3 | 2 | 13.605 | 13.467 | 0.1378 | 0.0205 |
+| B6_2 | 8 | 54.005 | 53.867 | 0.1375 | 0.0204 |
+| B6_4 | 2 | 13.593 | 13.467 | 0.1264 | 0.0188 |
+| B5_0 | 16 | 107.618 | 107.735 | -0.1171 | -0.0174 |
+| B2_0 | 2 | 13.363 | 13.467 | -0.1038 | -0.0154 |
+| B3_2 | 2 | 13.387 | 13.467 | -0.0802 | -0.0119 |
+| BC1R | 1 | 6.663 | 6.733 | -0.0702 | -0.0104 |
+| B5_4 | 2 | 13.532 | 13.467 | 0.0648 | 0.0096 |
+| B6_1 | 16 | 107.786 | 107.735 | 0.0511 | 0.0076 |
+| B4_3 | 2 | 13.517 | 13.467 | 0.0498 | 0.0074 |
+| B4_2 | 2 | 13.502 | 13.467 | 0.0349 | 0.0052 |
+| B7_6 | 2 | 13.433 | 13.467 | -0.0339 | -0.0050 |
+| BC1L | 1 | 6.703 | 6.733 | -0.0304 | -0.0045 |
+| B3_0 | 4 | 26.908 | 26.934 | -0.0262 | -0.0039 |
 
-Every group lies within 0.069 Cu of its share, the worst being B7_0 at -0.0688 Cu.
+Every group lies within 0.071 Cu of its share, the worst being B7_0 at -0.0715 Cu.
 
 Three changes of the wiring brought the worst error of the first array from -0.264 Cu
 (B7_0) to +0.053 Cu (B7_2), each run through the same command. Flank units whose two plates were both on
@@ -231,7 +231,7 @@ steps, 64 points an LSB. The figures are given in the table below.
 | peak DNL | 0.375 LSB |
 | peak INL | 0.371 LSB |
 | missing codes | none |
-| samples at which the code falls back | 17 |
+| samples at which the code falls back | 15 |
 
 The wiring alone thus takes 0.38 LSB of the 0.6 LSB DNL bar before any mismatch; the
 array with its one-row channel gave 0.328 and 0.278 LSB. The loop
@@ -278,33 +278,38 @@ sources.
 The cell `capdac` (phoslice/cells/capdac.py, templates/capdac.sp.j2) is the whole DAC in
 one column: the array, the 8 VCM switches and the 7 series switches in the array's
 channel, 8 control buffers above the array, the 30 group drivers below it and the
-sampler at the bottom. It is 19.50 x 882.48 um (x -1.75 to 17.75 um), within the
+sampler at the bottom. It is 19.50 x 899.88 um (x -1.75 to 17.75 um), within the
 slice's 20 um, and passes drc, lvs and pex (parasitics = "rc") in `signoff run
 signoff/slice.toml`. The parts are stacked as given in the table below (heights from the
 built GDS).
 
 | part | from y (um) | to y (um) | content |
 |---|---|---|---|
-| sampler | -427.14 | -383.39 | bootstrapped NMOS switch, COL at the bottom edge |
-| group drivers | -382.19 | -5.07 | 30 drivers, grpdrv_64 lowest, the 15 grpdrv_2 nearest the array |
+| sampler | -440.64 | -396.89 | bootstrapped NMOS switch, COL at the bottom edge |
+| group drivers | -395.69 | -5.07 | 30 drivers, grpdrv_64 lowest, the 15 grpdrv_2 nearest the array |
 | track strip | -5.07 | -1.47 | the 30 Metal2 group tracks onto Metal5, 5 jog levels |
-| array | -1.47 | 393.20 | capdac_array with the switches in its channel |
-| control buffers | 398.52 | 454.54 | 4 rows of 2, ctlbuf_4 for Sp7 and the VCM line on top |
+| array | -1.47 | 397.10 | capdac_array with the switches in its channel |
+| control buffers | 402.42 | 458.44 | 4 rows of 2, ctlbuf_4 for Sp7 and the VCM line on top |
 
-The switches are drawn as two device rows in one ptap ring in the channel's switch zone
-(section 4): VCM switches 0 to 3 with Sp1 to Sp3 in the upper row, VCM switches 4 to 7
-with Sp4 to Sp7 in the lower one. The sizes are given in the table below; the VCM
+The switches are drawn as three device rows in one ptap ring in the channel's switch
+zone (section 4): VCM switches 0 to 3 with Sp1 to Sp3, then VCM switches 4 to 6 with Sp4
+and Sp5, then Sp6, VCM switch 7 and Sp7. At R7 the charge of section 7 reaches TOP0
+through every series switch, so the ladder is sized as a whole; with Sp1 to Sp3 at the
+least width TOP0 took 22.2 ns at ss_cold on the schematic (section 11). At DONE the VCM
+switches hold the joined top plates while every bottom plate goes to VSS, which sizes
+those of TOP4 to TOP7 (section 13). The sizes are given in the table below; the VCM
 switches are those of the vcmsw cells.
 
 | switch | joins | W x L (um) | fingers |
 |---|---|---|---|
-| Sp1, Sp2, Sp3 | TOPk-1 to TOPk | 0.15 x 0.13 | 1 |
-| Sp4 | TOP3 to TOP4 | 0.30 x 0.13 | 1 |
-| Sp5 | TOP4 to TOP5 | 0.50 x 0.13 | 1 |
-| Sp6 | TOP5 to TOP6 | 1.00 x 0.13 | 1 |
-| Sp7 | TOP6 to TOP7 | 1.00 x 0.13 | 2 |
-| VCM 0 to 4 | TOPk to VCM | 0.15 x 0.13 | 1 |
-| VCM 5, 6, 7 | TOPk to VCM | 0.25, 0.50, 1.00 x 0.13 | 1 |
+| Sp1 | TOP0 to TOP1 | 0.30 x 0.13 | 1 |
+| Sp2 | TOP1 to TOP2 | 0.50 x 0.13 | 1 |
+| Sp3, Sp4 | TOP2 to TOP3, TOP3 to TOP4 | 1.00 x 0.13 | 1 |
+| Sp5 | TOP4 to TOP5 | 1.00 x 0.13 | 2 |
+| Sp6, Sp7 | TOP5 to TOP6, TOP6 to TOP7 | 1.00 x 0.13 | 3 |
+| VCM 0 to 3 | TOPk to VCM | 0.15 x 0.13 | 1 |
+| VCM 4, 5, 6 | TOPk to VCM | 0.30, 0.50, 1.00 x 0.13 | 1 |
+| VCM 7 | TOP7 to VCM | 1.00 x 0.13 | 2 |
 
 Each buffered gate line runs down on Metal4 from its buffer through the upper half of
 the array, under the units' bottom plates and clear of their Metal4 jogs, to the
@@ -313,7 +318,7 @@ through a Metal3 jog in a strip above the array. TOP0's trunk lies between two M
 lines on VSS, so that no gate line runs beside it. On the first draw, with the VCM gate
 line beside TOP0's trunk, TOP0 coupled 3.46 fF to the VCM gate line and 1.23 fF to
 Sp7's (netcap on a C-only extraction of that draw, made outside the repository). With
-the shields it couples 0.14 and 0.26 fF, and 12.93 fF in all (7.21 fF to VSS).
+the shields it couples 0.14 and 0.27 fF, and 13.05 fF in all (7.21 fF to VSS).
 
 Below the array each group track steps onto Metal5 at 0.48 um pitch, right of the
 drivers' frame lines (VDD, VIN, BOT and VREF on Metal4 at x -1.75 to 2.10 um), and ends
@@ -353,19 +358,20 @@ the state that the previous conversion leaves. VCM is 0.3 V and VREF 1.0 V. Exce
 capdac_sampling, COL comes from an ideal source at the centre of each code, and it moves
 to the next code 5 ns after DONE.
 
-The layout of capdac was finished while these testbenches were written. Every figure
-below comes from the schematic netlist (`--schematic`). The runs on the extracted
-netlist (parasitics "rc") are given in section 16. The testbenches, their simulated
-time and the wall time of each run (two corners at a time) are given in the table
-below.
+The figures of sections 11 to 15 come from the extracted netlist (parasitics "rc")
+unless a table says schematic; the schematic runs with the first switch sizes of
+section 9 are kept where they show what the sizing changed. The testbenches, their
+simulated time and the wall time of each schematic run (two corners at a time) are
+given in the table below. A run on the extracted netlist takes 10 to 20 minutes a
+corner.
 
 | testbench | conversions | simulated (ns) | corners run | wall time, schematic (s) |
 |---|---|---|---|---|
 | capdac_join | 63, 127, 128, 192, then the driver steps | 3781 | all seven | 990 |
-| capdac_charge | 63, 192, 63 at VCM + 50 mV | 2821 | tt, ss_cold, ff_hot | 144 |
-| capdac_reset | 255, 0 | 1889 | tt, ss_cold, ff_cold | 121 |
+| capdac_charge | 63, 192, 63 at VCM + 50 mV | 2821 | tt, ss_cold, ff_hot | 173 |
+| capdac_reset | 255, 0 | 1889 | tt, ss_cold, ff_cold | 155 |
 | capdac_sampling | 255, 0, 255 | 2837 | ss_cold, ff_hot | 104 |
-| capdac_energy | 63, 192 | 1888.5 | tt, ss_cold, ff_hot | 133 |
+| capdac_energy | 63, 192 | 1888.5 | tt, ss_cold, ff_hot | 146 |
 
 ## 11. Worst join and driver steps
 
@@ -376,26 +382,29 @@ time that TOP0, or TOP7, lies more than 0.5 LSB (VREF/512) from its level at the
 the step, against the DAC's 15 ns. Four codes are converted. At codes 63 and 192 the two
 largest groups of section 7 move one way and the rest the other, and at codes 127 and
 128 the 64-unit group moves against the other 64 units. The figures of `signoff sim
-signoff/slice.toml capdac_join --schematic --corner
-tt,ss_hot,ss_cold,ff_hot,ff_cold,sf_cold,fs_cold -j 2 --out build/sim/capdac_join` are
-given in the table below, in ns.
+signoff/slice.toml capdac_join --corner ss_cold,tt,ss_hot,sf_cold,ff_hot,ff_cold,fs_cold
+-j 3 --out build/sim/capdac_join` on the extracted netlist are given in the table below,
+in ns.
 
 | corner | TOP0, code 63 | code 127 | code 128 | code 192 | TOP7, worst code | worst |
 |---|---|---|---|---|---|---|
-| tt | 7.82 | 7.80 | 11.03 | 10.11 | 6.88 | 11.03 |
-| ss_hot | 12.91 | 15.47 | 20.23 | 18.96 | 11.10 | 20.23 |
-| ss_cold | 16.87 | 19.21 | 22.18 | 20.95 | 11.81 | 22.18 |
-| ff_hot | 6.22 | 6.49 | 8.12 | 7.39 | 5.72 | 8.12 |
-| ff_cold | 5.84 | 6.01 | 7.25 | 6.56 | 4.89 | 7.25 |
-| sf_cold | 13.75 | 15.36 | 16.74 | 15.72 | 9.28 | 16.74 |
-| fs_cold | 5.71 | 7.12 | 13.78 | 12.96 | 8.44 | 13.78 |
+| tt | 13.30 | 10.74 | 13.12 | 11.60 | 11.10 | 13.30 |
+| ss_hot | 16.25 | 11.52 | 17.41 | 16.20 | 11.84 | 17.41 |
+| ss_cold | 14.85 | 13.68 | 17.01 | 15.89 | 10.60 | 17.01 |
+| ff_hot | 11.26 | 9.06 | 11.35 | 9.97 | 9.83 | 11.35 |
+| ff_cold | 10.41 | 8.34 | 10.29 | 8.93 | 9.16 | 10.41 |
+| sf_cold | 9.47 | 13.09 | 13.26 | 12.81 | 7.84 | 13.26 |
+| fs_cold | 13.13 | 7.48 | 13.61 | 12.38 | 9.83 | 13.61 |
 
-The join misses the 15 ns budget at ss_hot, ss_cold and sf_cold, by 7.18 ns at
-ss_cold (code 128). It meets it at tt, ff_hot, ff_cold and fs_cold. TOP7 settles
-within 11.81 ns at every corner, and TOP0 settles up to 10.4 ns after it. TOP0 follows
-the join through Sp1 to Sp6, whose NMOS channels are weakest at the corners with slow NMOS
-(ss and sf) with their sources near VCM. fs_cold, with fast NMOS and slow PMOS, meets
-the bar. The misses stand, and the design is not changed here.
+The join misses the 15 ns budget at ss_hot and ss_cold, by 2.41 ns at ss_hot (code 128),
+and meets it at tt, ff_hot, ff_cold, sf_cold and fs_cold. TOP7 settles within 11.84 ns at every corner run, and
+TOP0 follows it through the series ladder. With the first ladder (Sp1 to Sp3 at 0.15
+um, Sp4 0.3, Sp5 0.5, Sp6 1.0, Sp7 2 x 1.0 um) the schematic took 22.18 ns at ss_cold;
+the ladder of section 9 takes 12.06 ns there on the schematic and 17.01 ns on the
+extracted netlist, whose trunks, drops and switch wiring add 13 to 26 fF to each small
+top plate. The miss is listed under slice:spec:t_conv. At a 17.4 ns DAC step the
+conversion of the plan's budget (250 + 14 x 45 ns) grows to 250 + 14 x 47.4 = 914 ns,
+within the 1000 ns of t_conv.
 
 After the last reset of the same run every group steps from VSS to VREF and back, with
 bench switches holding the eight top-plate ports at VCM. That is the drivers' worst
@@ -406,17 +415,19 @@ ns.
 
 | corner | 64-unit group (B7_0) | 8-unit group (B7_3) |
 |---|---|---|
-| tt | 7.33 / 4.30 | 5.52 / 1.36 |
-| ss_hot | 9.37 / 7.43 | 7.14 / 2.48 |
-| ss_cold | 8.15 / 6.81 | 6.18 / 2.22 |
-| ff_hot | 6.16 / 3.38 | 4.57 / 1.10 |
-| ff_cold | 5.43 / 2.77 | 4.01 / 0.86 |
-| sf_cold | 5.97 / 5.70 | 4.37 / 1.78 |
-| fs_cold | 6.85 / 4.88 | 5.17 / 1.48 |
+| tt | 13.52 / 8.33 | 13.64 / 2.41 |
+| ss_hot | 16.50 / 12.56 | 16.54 / 4.16 |
+| ss_cold | 14.58 / 11.55 | 14.14 / 3.89 |
+| ff_hot | 11.99 / 7.29 | 12.16 / 1.90 |
+| ff_cold | 10.72 / 6.23 | 10.36 / 1.59 |
+| sf_cold | 11.51 / 10.18 | 10.20 / 3.20 |
+| fs_cold | 12.74 / 9.23 | 12.64 / 2.66 |
 
-Every step settles within 15 ns, the slowest being the 64-unit rise at ss_hot, 9.37 ns.
-On the schematic the group tracks carry no wiring, which the extracted array adds (12.0
-ns for the 8-unit rise at ss_cold in grpdrv_settle).
+In capdac the rising steps miss 15 ns at ss_hot (16.54 ns, 8-unit group), where
+grpdrv_settle on the array alone reads 12.94 ns. The Metal5 tracks over the driver stack
+(0.48 um pitch, up to 390 um for B7_0) load each group, most the small ones far down the
+stack; the schematic reads 9.37 ns for the same step. This miss is listed under
+slice:spec:t_conv as well.
 
 ## 12. Switch charge of every step
 
@@ -428,42 +439,46 @@ that a step adds is the change of the sum of units times V(TOPk) over the step, 
 of Cu VREF. A charge of Cu VREF on the 256 Cu of the joined array moves TOP0 by
 VREF/256, so this unit is 1 LSB of the whole array. The figure of step B0 holds the VCM switches' opening and the sampler's, whose charge
 goes into the held VIN line. The figures of `signoff sim signoff/slice.toml
-capdac_charge --schematic --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_charge`
-on the path of code 63 are given in the table below, in LSB of the whole array.
+capdac_charge --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_charge` on the
+extracted netlist, on the path of code 63, are given in the table below, in LSB of the
+whole array.
 
 | step | switch | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| B0 | VCM switches open | -0.3183 | -0.2413 | -0.4057 |
-| B1 | Sp1 closes | 0.0237 | 0.0174 | 0.0312 |
-| R2 | Sp2 closes | 0.0258 | 0.0194 | 0.0346 |
-| B2 | none | -0.0005 | -0.0005 | -0.0006 |
-| R3 | Sp3 closes | 0.0389 | 0.0291 | 0.0520 |
-| B3 | none | -0.0005 | -0.0005 | -0.0006 |
-| R4 | Sp4 closes | 0.0768 | 0.0579 | 0.1017 |
-| B4 | none | -0.0005 | -0.0006 | -0.0004 |
-| R5 | Sp5 closes | 0.1333 | 0.1011 | 0.1758 |
-| B5 | none | -0.0005 | -0.0008 | -0.0002 |
-| R6 | Sp6 closes | 0.2677 | 0.2037 | 0.3517 |
-| B6 | none | -0.0004 | -0.0010 | 0.0003 |
-| R7 | Sp7 closes | 0.5392 | 0.4101 | 0.7084 |
-| B7 | none | -0.0004 | -0.0014 | 0.0012 |
-| all steps | | 0.7842 | 0.5924 | 1.0493 |
-| TOP0 after B7 (mV) | | 3.064 | 2.315 | 4.099 |
+| B0 | VCM switches open | -1.5389 | -1.2847 | -1.8145 |
+| B1 | Sp1 closes | 0.1245 | 0.1022 | 0.1511 |
+| R2 | Sp2 closes | 0.1243 | 0.1006 | 0.1531 |
+| B2 | none | -0.0009 | -0.0009 | -0.0009 |
+| R3 | Sp3 closes | 0.2304 | 0.1845 | 0.2863 |
+| B3 | none | -0.0009 | -0.0009 | -0.0007 |
+| R4 | Sp4 closes | 0.2688 | 0.2144 | 0.3358 |
+| B4 | none | -0.0009 | -0.0009 | -0.0003 |
+| R5 | Sp5 closes | 0.4654 | 0.3683 | 0.5864 |
+| B5 | none | -0.0008 | -0.0009 | 0.0003 |
+| R6 | Sp6 closes | 0.7200 | 0.5694 | 0.9078 |
+| B6 | none | -0.0007 | -0.0009 | 0.0014 |
+| R7 | Sp7 closes | 0.8620 | 0.6856 | 1.0825 |
+| B7 | none | -0.0007 | -0.0009 | 0.0026 |
+| all steps | | 1.2516 | 0.9350 | 1.6911 |
+| TOP0 after B7 (mV) | | 4.888 | 3.652 | 6.605 |
 
 A closing NMOS draws its channel from the top plates and couples its rising gate onto
-them, so each Sp raises them. From Sp3 on the charge scales with the switch's width,
-and Sp7 moves 0.54 LSB at tt (3.4 fC). The figure in the design review, case C1 (-1.35
-fC for Sp7 at tt, bench prim_switch), is that of the switch turning off. The steps
-without a switch move less than 0.0015 LSB.
+them, so each Sp raises them; the charge scales with the switch's width, and Sp7 moves
+0.86 LSB at tt (5.5 fC). The VCM switches' opening lowers them by 1.54 LSB at tt, held
+as an offset from the first decision on; with the first sizes (VCM switches of TOP4 to
+TOP7 at 0.15 to 1.0 um, Sp1 to Sp3 at 0.15 um) the schematic gave -0.32 LSB there and
+0.54 LSB for Sp7. The figure in the design review, case C1 (-1.35 fC for Sp7 at tt,
+bench prim_switch), is that of the switch turning off. The steps without a switch move
+less than 0.003 LSB.
 
-The path of code 192 gives the same figures within 0.0016 LSB (ff_hot, B0) at every
+The path of code 192 gives the same figures within 0.0092 LSB (ff_hot, B0) at every
 step and corner, which is below 0.05 LSB. With the bottom plates held, though, the top
 plates sit near VCM at every join on both paths, while in a conversion the joined plates
 sit at the step's residue. A third conversion, code 63 with VCM 50 mV higher, gives each
-step's slope against the level of the top plates: -0.259 LSB/V for Sp7 at tt, -0.225 at
-ss_cold and -0.318 at ff_hot. Times the change of the model's residue between the two
-paths before each step (at most 504 mV, before B1), the slope estimates a change with
-the path of at most 0.0082 LSB (ff_hot, B1). Both figures are below 0.05 LSB.
+step's slope against the level of the top plates: -0.231 LSB/V for Sp7 at tt, -0.193 at
+ss_cold and -0.292 at ff_hot. Times the change of the model's residue between the two
+paths before each step, the slope estimates a change with the path of at most 0.018 LSB
+(ff_hot, R3). Both figures are below 0.05 LSB.
 
 The command
 
@@ -479,26 +494,24 @@ At DONE the VCM switches and every Sp close, and 5 ns later every bottom plate g
 VSS (second review case C4). capdac_reset converts code 255 and then code 0 and takes
 the lowest and highest voltage of the eight top plates over each window from the start
 of sampling to the start of the next sampling. The bars are -0.3 V and VDD + 0.3 V. The
-figures of `signoff sim signoff/slice.toml capdac_reset --schematic --corner
-tt,ss_cold,ff_cold -j 2 --out build/sim/capdac_reset` are given in the table below, in
+figures of `signoff sim signoff/slice.toml capdac_reset --corner tt,ss_cold,ff_cold -j 3
+--out build/sim/capdac_reset` on the extracted netlist are given in the table below, in
 volts.
 
 | corner | code 255, lowest | code 255, highest | code 0, lowest | code 0, highest | VDD + 0.3 |
 |---|---|---|---|---|---|
-| tt | -0.355 | 1.082 | 0.098 | 0.626 | 1.50 |
-| ss_cold | -0.297 | 1.222 | 0.091 | 0.693 | 1.38 |
-| ff_cold | -0.366 | 0.972 | 0.108 | 0.626 | 1.62 |
+| tt | -0.062 | 0.605 | 0.236 | 0.507 | 1.50 |
+| ss_cold | -0.039 | 0.926 | 0.227 | 0.514 | 1.38 |
+| ff_cold | -0.080 | 0.536 | 0.240 | 0.500 | 1.62 |
 
-At code 255 the top plates go below -0.3 V at tt (by 55 mV) and at ff_cold (by 66 mV),
-which misses the bar. At ss_cold they stay 3 mV inside it. The lowest point is TOP4,
-0.2 ns after every bottom plate has been sent to VSS, before the eight VCM switches can
-draw the charge of the array's 1.6 pF. Behind the small Sp1 to Sp3, TOP1 to TOP3 stay
-higher (-0.014 to -0.291 V at tt). The reset order leaves a smaller excursion than the
-wrong order (-0.635 V at tt on the array alone, bench case_reset), but does not keep the
-top plates within the bar. At B0 TOP0 reaches -0.151 V at tt, with C-1L and C-1R alone
-on it. The highest point is TOP5 at the start of sampling of code 255, 0.7 ns after the
-bottom plates go from VSS to VIN, within VDD + 0.3 V at every corner. Code 0 stays
-between 0.09 and 0.70 V.
+Every top plate stays within the bars at the three corners, the lowest being -0.080 V
+at ff_cold after code 255. With the reset order the eight VCM switches must draw the
+charge of the array's 1.6 pF as every bottom plate falls. With the first sizes (VCM
+switches of TOP4 to TOP7 at 0.15, 0.25, 0.50 and 1.0 um, Sp1 to Sp3 at 0.15 um) the
+schematic went to -0.355 V at tt and -0.366 V at ff_cold, TOP4 lowest; with the sizes
+of section 9 the schematic reads -0.188 V at tt. The extracted netlist dips less than
+the schematic, because the resistance of the group tracks slows the bottom plates'
+fall. The wrong order leaves -0.635 V at tt on the array alone (bench case_reset).
 
 ## 14. Sampling after the reset
 
@@ -510,22 +523,24 @@ moves to the next input 10 ns after the sampler opens, so it has settled before 
 next sampling starts. The two samplings last 600 ns. The time is taken to the last
 crossing of 0.5 LSB by the error of the charge that VCM gives the top plates, over the
 array's capacitance, against the 250 ns budget. The figures of `signoff sim
-signoff/slice.toml capdac_sampling --schematic --corner ss_cold,ff_hot -j 2 --out
-build/sim/capdac_sampling` are given in the table below.
+signoff/slice.toml capdac_sampling --corner ss_cold,ff_hot -j 2 --out
+build/sim/capdac_sampling` on the extracted netlist are given in the table below.
 
 | corner | 255 after 0 (ns) | error at 250 ns (LSB) | 0 after 255 (ns) | error at 250 ns (LSB) | COL, upper input (V) | follower current (uA) |
 |---|---|---|---|---|---|---|
-| ss_cold | 158.7 | 0.043 | 84.4 | 0.038 | 0.959 | 22.3 |
-| ff_hot | 170.5 | 0.047 | 81.0 | 0.033 | 0.998 | 20.5 |
+| ss_cold | 196.3 | 0.114 | 82.8 | 0.014 | 0.985 | 18.5 |
+| ff_hot | 212.9 | 0.200 | 67.8 | 0.042 | 0.998 | 20.5 |
 
 Both cases settle within 250 ns at both corners, the worst being 255 after 0 at ff_hot,
-170.5 ns. At ss_cold COL reached 0.959 V in place of 0.998 V, with 22.3 uA in the
-follower in place of 20 uA. The follower's gate is set by a DC search, and the sink
+212.9 ns; the schematic gave 170.5 ns there with the first switch sizes. At ss_cold COL
+reached 0.985 V in place of 0.998 V, with 18.5 uA in the follower in place of 20 uA.
+The follower's gate is set by a DC search, and the sink
 carries another current in the transient. colsink_mirror joins its mirror gate to IBIAS
 through a 0.3 um NMOS whose gate is at VDD, and at ss_cold (VDD 1.08 V) that switch
 barely conducts at the diode's voltage, so the mirror gate keeps the level that the
-earlier inputs left. The upper input at ss_cold is thus 39 mV (10 LSB) low. That
-shortens the sampling by about ln(0.998 / 0.959) = 0.04 time constants, about 1 ns.
+earlier inputs left. The upper input at ss_cold is thus 13 mV (3.3 LSB) low, which
+shortens the sampling by about ln(0.998 / 0.985) = 0.013 time constants, well under
+1 ns. The column sink of the slice (unbuilt:cell:colsink) replaces this fixture.
 
 ## 15. Energy of one conversion
 
@@ -536,30 +551,52 @@ of the next sampling. COL is not counted. The model's VREF energy for the same s
 at both codes. It is scaled by the array's mean unit, which the deck measures as the
 difference of the charge that VCM gives the top plates while sampling the two inputs,
 over the difference of the inputs. The figures of `signoff sim signoff/slice.toml
-capdac_energy --schematic --corner tt,ss_cold,ff_hot -j 2 --out build/sim/capdac_energy`
-are given in the table below, in fJ.
+capdac_energy --corner tt -j 1 --out build/sim/capdac_energy` on the extracted netlist,
+and of the same testbench on the schematic with the first switch sizes (`--schematic
+--corner tt,ss_cold,ff_hot`), are given in the table below, in fJ.
 
-| corner | unit (fF) | code | VREF | VDD | VCM | total | model, VREF | VREF / model |
-|---|---|---|---|---|---|---|---|---|
-| tt | 6.321 | 63 | 366.8 | 649.8 | -0.1 | 1016.5 | 336.6 | 1.090 |
-| tt | 6.321 | 192 | 329.0 | 666.6 | -1.3 | 994.3 | 336.6 | 0.977 |
-| ss_cold | 6.920 | 63 | 397.8 | 508.1 | -0.1 | 905.9 | 368.5 | 1.080 |
-| ss_cold | 6.920 | 192 | 365.3 | 501.2 | -0.3 | 866.2 | 368.5 | 0.991 |
-| ff_hot | 5.714 | 63 | 335.0 | 1071.8 | 0.5 | 1407.4 | 304.3 | 1.101 |
-| ff_hot | 5.714 | 192 | 300.8 | 1098.6 | -1.4 | 1398.0 | 304.3 | 0.989 |
+| netlist | corner | unit (fF) | code | VREF | VDD | VCM | total | model, VREF | VREF / model |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | tt | 6.766 | 63 | 1890.0 | 2195.4 | -0.7 | 4084.7 | 360.3 | 5.245 |
+| extracted | tt | 6.766 | 192 | 1921.9 | 2244.1 | -0.3 | 4165.7 | 360.3 | 5.334 |
+| schematic | tt | 6.321 | 63 | 363.5 | 650.1 | -0.2 | 1013.5 | 336.6 | 1.080 |
+| schematic | tt | 6.321 | 192 | 329.0 | 666.6 | -1.3 | 994.3 | 336.6 | 0.977 |
+| schematic | ss_cold | 6.920 | 63 | 395.1 | 508.9 | -0.1 | 904.0 | 368.5 | 1.072 |
+| schematic | ss_cold | 6.920 | 192 | 365.3 | 501.2 | -0.3 | 866.2 | 368.5 | 0.991 |
+| schematic | ff_hot | 5.714 | 63 | 335.8 | 1070.8 | 0.5 | 1407.1 | 304.3 | 1.103 |
+| schematic | ff_hot | 5.714 | 192 | 300.8 | 1098.6 | -1.4 | 1398.0 | 304.3 | 0.989 |
 
-At tt the VREF energy lies 9.0 % above the model at code 63 and 2.3 % below it at code
-192, within the 20 % of the comparison. The model gives both codes the same energy,
-while the simulation draws 38 fJ more at code 63. The drivers' own drain capacitance on
-each bottom plate and their cross-conduction are not in the model (Group drivers, VCM
-switches and control buffers, section 3). VDD gives 0.5 to 1.1 pJ a conversion, through
-the 30 drivers' logic, the 8 control buffers and the sampler's boost, and it is the
-largest share. At ff_hot it is 1.65 times the figure at tt, more than the 1.21 that
-VDD^2 alone gives. VCM gives and takes back
-nearly the same charge, so its net energy stays within 1.4 fJ.
+On the schematic the VREF energy lies within 8 % of the model, inside the 20 % of the
+comparison. On the extracted netlist it is 5.2 to 5.3 times the model, which misses the
+comparison, and the DAC draws 4.1 pJ a conversion at tt against the slice's 5 pJ for
+everything. The wiring of the bottom plates explains the VREF share: the wiring capacitance of the
+30 groups sums to 6.0 pF (each coupling counted from both of its groups), nearly all of
+it from group to group, against 1.7 pF of units. The figures come from `python3 -m
+phoslice.bench.netcap --join-resistors build/signoff/slice/netlists/capdac.spice` on
+the groups' nets. B7_0 alone couples 324.5 fF to the other
+groups, 148.6 fF of it to B7_1: the tracks run side by side at 0.44 um pitch under the
+array, on two stacked layers in the channel, and at 0.48 um on Metal5 over the driver
+stack. Each group that switches against its neighbours charges that coupling from
+VREF, which the model does not hold. VDD gives 2.2 pJ in place of 0.65 pJ: the eight
+gate lines from the buffers (about 50 to 70 fF each over 450 um) and the drivers' inner
+nodes (3 to 7 fF each) add to what the schematic drew. The miss is a finding of the
+design review (A10) and stands against slice:spec:energy, which the slice's convert
+deck measures.
 
-## 16. Runs on the extracted netlist
+## 16. Corner crossings
 
-The runs of the five testbenches on signoff's extraction of capdac (parasitics "rc")
-have not finished yet. Until they do, every figure of sections 11 to 15 holds for the
-schematic only.
+The shortest testbench of the assembled DAC, capdac_reset, ran once at the corner
+crossings of the plan, on the extracted netlist, with a configuration outside the
+repository that includes signoff/slice.toml and adds the three corners (ff at 1.08 V and
+85 C with bcs; ss at 1.08 V and -40 C with bcs; ff at 1.32 V and 85 C with wcs). The
+lowest and highest top-plate voltages over both windows are given in the table below,
+in volts.
+
+| corner | lowest | highest |
+|---|---|---|
+| ff_lowv_hot | -0.062 | 0.635 |
+| ss_cold_bcs | -0.028 | 0.857 |
+| ff_hot_wcs | -0.093 | 0.550 |
+
+Every top plate stays within -0.3 V and VDD + 0.3 V at the crossings. No CI run repeats
+them.
