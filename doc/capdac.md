@@ -445,22 +445,23 @@ whole array.
 
 | step | switch | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| B0 | VCM switches open | -1.5389 | -1.2847 | -1.8145 |
+| B0 | VCM switches open | -1.5388 | -1.2846 | -1.8141 |
 | B1 | Sp1 closes | 0.1245 | 0.1022 | 0.1511 |
-| R2 | Sp2 closes | 0.1243 | 0.1006 | 0.1531 |
+| R2 | Sp2 closes | 0.1243 | 0.1006 | 0.1532 |
 | B2 | none | -0.0009 | -0.0009 | -0.0009 |
 | R3 | Sp3 closes | 0.2304 | 0.1845 | 0.2863 |
-| B3 | none | -0.0009 | -0.0009 | -0.0007 |
+| B3 | none | -0.0009 | -0.0009 | -0.0006 |
 | R4 | Sp4 closes | 0.2688 | 0.2144 | 0.3358 |
 | B4 | none | -0.0009 | -0.0009 | -0.0003 |
 | R5 | Sp5 closes | 0.4654 | 0.3683 | 0.5864 |
 | B5 | none | -0.0008 | -0.0009 | 0.0003 |
 | R6 | Sp6 closes | 0.7200 | 0.5694 | 0.9078 |
-| B6 | none | -0.0007 | -0.0009 | 0.0014 |
+| B6 | none | -0.0008 | -0.0009 | 0.0014 |
 | R7 | Sp7 closes | 0.8620 | 0.6856 | 1.0825 |
 | B7 | none | -0.0007 | -0.0009 | 0.0026 |
-| all steps | | 1.2516 | 0.9350 | 1.6911 |
-| TOP0 after B7 (mV) | | 4.888 | 3.652 | 6.605 |
+| all steps | | 1.2517 | 0.9351 | 1.6914 |
+| TOP0 after B7 (mV) | | 4.888 | 3.653 | 6.606 |
+| offset after B7, at the input | | 1.410 | 1.045 | 1.929 |
 
 A closing NMOS draws its channel from the top plates and couples its rising gate onto
 them, so each Sp raises them; the charge scales with the switch's width, and Sp7 moves
@@ -471,12 +472,22 @@ TOP7 at 0.15 to 1.0 um, Sp1 to Sp3 at 0.15 um) the schematic gave -0.32 LSB ther
 bench prim_switch), is that of the switch turning off. The steps without a switch move
 less than 0.003 LSB.
 
+The sum counts the units alone, while the wiring and the flank loads of the top plates
+hold charge too, so the per-step figures read low by their share. The deck therefore
+also reads the top plates' whole capacitance, from a 50 mV step of VCM in the reset
+state with every switch closed, and their capacitance to the bottom plates, from the
+step of the held VIN line between the first two codes. Their ratio is 1.127 at tt, 1.117
+at ss_cold and 1.141 at ff_hot (1.02 to 1.03 on the schematic), and it scales TOP0's
+offset after B7 to the input in the last row of the table. The switches thus shift
+every code alike by 1.0 to 1.9 LSB once every section has joined. TOP0's offset in mV
+is exact at every step, and it is what the linearity command adds to each residue.
+
 The path of code 192 gives the same figures within 0.0092 LSB (ff_hot, B0) at every
 step and corner, which is below 0.05 LSB. With the bottom plates held, though, the top
 plates sit near VCM at every join on both paths, while in a conversion the joined plates
 sit at the step's residue. A third conversion, code 63 with VCM 50 mV higher, gives each
-step's slope against the level of the top plates: -0.231 LSB/V for Sp7 at tt, -0.193 at
-ss_cold and -0.292 at ff_hot. Times the change of the model's residue between the two
+step's slope against the level of the top plates: -0.231 LSB/V for Sp7 at tt, -0.192 at
+ss_cold and -0.291 at ff_hot. Times the change of the model's residue between the two
 paths before each step, the slope estimates a change with the path of at most 0.018 LSB
 (ff_hot, R3). Both figures are below 0.05 LSB.
 
