@@ -376,6 +376,17 @@ Building the sampler and the group drivers gave the findings listed in the table
      - A copy of bench grpdrv_ratings run outside CI by the driver work; not a
        testbench of the repository.
 
+   * - S7
+     - The fixture colsink_mirror joins its mirror gate to IBIAS through a 0.3 um
+       NMOS with its gate at VDD. At ss_cold that switch barely conducts at the
+       diode's voltage, so the mirror gate keeps the level that earlier inputs left:
+       in capdac_sampling the follower carried 18.5 or 22.3 uA in place of 20 uA,
+       and COL ended 13 to 39 mV below its target. sampler_settle uses the same
+       fixture.
+     - medium
+     - None in the fixture. The column sink of the slice replaces it, with its
+       power-down switches outside the mirror's gate path.
+     - Bench capdac_sampling (doc/capdac.md section 14); unbuilt:cell:colsink.
 
 5. Findings on the capacitor array
 ----------------------------------
