@@ -259,7 +259,6 @@ def test_nothing_lies_beyond_the_x_range(drivers, units):
     for row, _ in grpdrv.driver(units).frame().rows:
         rects += [row.unit_box(k) for k in range(len(row.units))]
     assert all(low - 1e-9 <= rect.x0 and rect.x1 <= high + 1e-9 for rect in rects)
-    assert cell.ll == (low, 0.0)
 
 
 @pytest.mark.parametrize("units", sorted(grpdrv.SIZES))

@@ -143,7 +143,6 @@ def test_nothing_beyond_x_range(built):
     outside = [(layer, rect) for layer, rect in shapes(built)
                if rect.x0 < low - 1e-6 or rect.x1 > high + 1e-6]
     assert outside == []
-    assert built.ll == (extent(built).x0, extent(built).y0)
 
 
 @pytest.mark.parametrize("net", ["VDD", "VIN", "VSS"])

@@ -175,7 +175,6 @@ def two_wells(cell: Cell, nmos: list[list[Unit]], pmos: list[list[Unit]],
                 break
         else:
             raise ValueError(f"port {net} is on no row")
-    cell.ll = guardring.lower_left(outer_n, False)
     return outer_n, outer_p
 
 
@@ -536,7 +535,6 @@ class Frame:
                 cell.label(net, "metal4", centred(centre(net), height - 0.2, 0.1, 0.1))
             else:
                 cell.label(net, "metal4", centred(centre(net), height / 2, 0.1, 0.1))
-        cell.ll = (X_RANGE[0], 0.0)
 
 
 # ---- Group driver ------------------------------------------------------------

@@ -337,7 +337,6 @@ class Sampler:
         self._analog_routes(cell, isox, ptp, isobp)
         self._logic_routes(cell, isox, pvdd, logic, isobp)
 
-        cell.ll = (left, 0.0)
         return cell
 
     # ---- Frame lines and ports -----------------------------------------------

@@ -75,7 +75,6 @@ class Cell:
     """One Magic cell, drawn in microns."""
 
     name: str
-    ll: tuple[float, float] = (0.0, 0.0)   # bounding-box lower left, from the origin
     lines: list[str] = field(default_factory=list)
     subcells: list["Cell"] = field(default_factory=list)
     ports: list[str] = field(default_factory=list)

@@ -81,7 +81,6 @@ class DiffPair:
         for net in self.ports():
             if net != supply:
                 row.label(cell, net)
-        cell.ll = guardring.lower_left(outer, self.kind == "p")
         return cell
 
     def spice_params(self) -> dict:

@@ -64,12 +64,6 @@ def centre_x(outer: Rect, side: str) -> float:
     return outer.x0 + BAND / 2 if side == "left" else outer.x1 - BAND / 2
 
 
-def lower_left(outer: Rect, nwell: bool) -> tuple[float, float]:
-    """Bounding-box lower left of a cell whose outermost ring has outer edge `outer`."""
-    enclosure = NW_ENC if nwell else 0.0
-    return (outer.x0 - enclosure, outer.y0 - enclosure)
-
-
 # ---- Ring --------------------------------------------------------------------
 
 def ring(cell: Cell, inner: Rect, kind: str, net: str, clear: float = CLEAR,
@@ -135,7 +129,6 @@ def ring_cell(name: str, kind: str, w: float, h: float) -> Cell:
     outer = ring(cell, inner, kind, net)
     for port in ("D", "G", "S"):
         row.label(cell, port)
-    cell.ll = lower_left(outer, kind == "ntap")
     return cell
 
 

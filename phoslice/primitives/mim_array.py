@@ -63,7 +63,7 @@ def mim_unit(name: str = "mim_unit", turned: bool = False) -> Cell:
     edge. The device is square and centred on the plate, so the turned unit is the
     unit turned by 180 degrees about its centre."""
     place = _turned if turned else (lambda rect: rect)
-    cell = Cell(name, ll=(0.0, 0.0 if turned else TAB_Y0))
+    cell = Cell(name)
     cell.device("sg13g2::cap_cmim", "c0", 0.0, 0.0, w=UNIT_W, l=UNIT_L)
 
     # The kit's Magic rule keeps Via4 0.81 um from a MIM bottom plate, so BOT comes out
@@ -352,7 +352,7 @@ class CapdacArray:
         unit = unit or mim_unit()
         turned = mim_unit("mim_unit_turned", turned=True)
         y_bottom = TAB_Y0 - 1.0                  # Metal2 tracks end below the ring
-        cell = Cell(name, ll=(-1.75, y_bottom))
+        cell = Cell(name)
 
         # dummy ring, flanks and spares
         for k, (column, row) in enumerate(self.dummies):

@@ -60,7 +60,6 @@ class Mirror:
 
         row.label(cell, "IN", "b")
         row.label(cell, "OUT")
-        cell.ll = guardring.lower_left(outer, self.kind == "p")
         return cell
 
     def spice_params(self) -> dict:
@@ -121,7 +120,6 @@ class ColsinkMirror:
 
         for net in ("IBIAS", "COL", "PD", "PDB"):
             row.label(cell, net, "b" if net == "IBIAS" else None)
-        cell.ll = guardring.lower_left(outer, False)
         return cell
 
     def spice_params(self) -> dict:

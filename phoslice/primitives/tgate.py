@@ -43,7 +43,6 @@ class NSwitch:
         outer = guardring.ring(cell, box, "ptap", "VSS")
         for net in ("A", "B", "G"):
             row.label(cell, net)
-        cell.ll = guardring.lower_left(outer, False)
         return cell
 
     def spice_params(self) -> dict:
@@ -100,7 +99,6 @@ class TGate:
         for net in ("A", "B", "CK"):
             nmos.label(cell, net)
         pmos.label(cell, "CKB")
-        cell.ll = guardring.lower_left(ring_n, False)
         self.top = outer_p.y1 + guardring.NW_ENC
         return cell
 
