@@ -23,6 +23,7 @@ class DiffPair:
     tail_w: float | None = 1.0
     tail_l: float = 0.13
     tail_units: int = 2       # split over both ends, so even
+    gate: str = "CLK"         # tail gate
 
     def __post_init__(self):
         if self.units < 2 or self.units % 2:
@@ -58,11 +59,11 @@ class DiffPair:
                 out.append(Unit(device, f"xdum{k}", supply, supply, supply))
             else:
                 tail = Dev(self.kind, self.tail_w, self.tail_l)
-                out.append(Unit(tail, f"xt{k}", "TAIL", "CLK", supply))
+                out.append(Unit(tail, f"xt{k}", "TAIL", self.gate, supply))
         return out
 
     def ports(self) -> list[str]:
-        clock = ["CLK"] if self.tailed else []
+        clock = [self.gate] if self.tailed else []
         return ["INP", "INN", "DP", "DN", "TAIL"] + clock + [self.supply]
 
     def cell(self) -> Cell:
@@ -70,7 +71,7 @@ class DiffPair:
         supply = self.supply
 
         # Inputs go nearest the row at a wide pitch to keep the wiring on INP and INN least
-        top = ["INP", "INN", supply] + (["CLK"] if self.tailed else [])
+        top = ["INP", "INN", supply] + ([self.gate] if self.tailed else [])
         row = Row(self.row_units(), bottom=[supply, "TAIL", "DP", "DN"], top=top,
                   supplies=(supply,), top_pitch=0.8)
         box = row.draw(cell)
@@ -87,7 +88,7 @@ class DiffPair:
         return {"name": self.name, "model": MODELS[self.kind], "supply": self.supply,
                 "w": self.w, "l": self.l, "n": self.units, "ports": " ".join(self.ports()),
                 "tail": self.tailed, "tw": self.tail_w, "tl": self.tail_l,
-                "nt": self.tail_units, "order": " ".join(self.order())}
+                "nt": self.tail_units, "gate": self.gate, "order": " ".join(self.order())}
 
 
 # ---- Instances ---------------------------------------------------------------
