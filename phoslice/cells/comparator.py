@@ -18,9 +18,13 @@ L_MIN = 0.13
 # bank of minimum PMOS varactors on each integration node. A varactor's source and drain
 # go to its trim bit on the DP side, and to VDD (half scale) or VSS on the DN side, so
 # one code step moves one unit and both nodes carry the same 127 gates.
+#
+# In reset and power-down the tail, the SR latch's low side, the VALID pull-up and the
+# PD inverter's PMOS are off. They are drawn at L 0.2 um or more, since at ff_hot an
+# off PMOS at 0.13 um leaks 4.3 nA/um against 1.0 nA/um at 0.2 um.
 
 PAIR       = (1.00, 0.50, 4)     # W, L, fingers a side
-TAIL       = (1.00, L_MIN, 2)    # W, L, fingers
+TAIL       = (1.00, 0.26, 4)     # W, L, fingers
 LATCH_P    = 0.50
 LATCH_N    = 0.50
 RESET_IN   = 0.30                # reset of DP and DN
@@ -31,6 +35,7 @@ LOGIC_N    = 0.15
 LOGIC_P    = 0.30
 GATE_N     = 0.30                # SR latch and VALID
 GATE_P     = 0.60
+L_OFF      = 0.20                # PMOS that are off in reset and power-down
 VARACTOR   = (0.15, L_MIN)
 TRIM_BITS  = 7
 
@@ -61,7 +66,7 @@ class Comparator:
     def devices(self) -> dict[str, list[Unit]]:
         """Every device but comp_input, by group; QP rises when INP is above VCMP."""
         n, p = Dev("n", LOGIC_N, L_MIN), Dev("p", LOGIC_P, L_MIN)
-        gate_n, gate_p = Dev("n", GATE_N, L_MIN), Dev("p", GATE_P, L_MIN)
+        gate_n, gate_p = Dev("n", GATE_N, L_MIN), Dev("p", GATE_P, L_OFF)
         clock_n, clock_p = Dev("n", CLOCK_N, L_MIN), Dev("p", CLOCK_P, L_MIN)
         varactor = Dev("p", *VARACTOR)
         half = 2 ** (self.bits - 1)
@@ -77,7 +82,7 @@ class Comparator:
             "clock_n": [Unit(n, "xenn", "ENB", "PD", "VSS"),
                         Unit(clock_n, "xckn1", "CKB", "CLK", "CK1"),
                         Unit(clock_n, "xckn2", "CK1", "ENB", "VSS")],
-            "clock_p": [Unit(p, "xenp", "ENB", "PD", "VDD"),
+            "clock_p": [Unit(Dev("p", LOGIC_P, L_OFF), "xenp", "ENB", "PD", "VDD"),
                         Unit(clock_p, "xckp1", "CKB", "CLK", "VDD"),
                         Unit(clock_p, "xckp2", "CKB", "ENB", "VDD")],
             "invert":  [Unit(n, "xqpn", "QPB", "QP", "VSS"), Unit(p, "xqpp", "QPB", "QP", "VDD"),
