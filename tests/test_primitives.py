@@ -2,6 +2,7 @@
 # test_primitives.py
 # Transistor primitives: unit orders and rings
 # ==============================================================================
+import re
 import shutil
 
 import pytest
@@ -49,3 +50,65 @@ def test_every_ring_cell_is_listed_for_the_ring_check():
 def test_bare_switch_has_no_metal3(magic_on_path):
     cell = tgate.nsw_sp1().cell()
     assert not any("paint metal3" in line for line in cell.lines)
+
+
+# ---- Mirrored pair -----------------------------------------------------------
+
+def test_mirrored_order_has_a_common_centroid():
+    order = diffpair.mirrored_order(4)
+    assert "".join(order) == "ABBABAAB"
+    mirror = {"A": "B", "B": "A"}
+    assert [mirror[role] for role in order[::-1]] == order
+
+
+def test_mirrored_order_needs_four_units_a_side():
+    with pytest.raises(ValueError):
+        diffpair.mirrored_order(2)
+
+
+def net_rects(cell, layers=("metal3", "metal4", "via3")) -> dict:
+    """Rectangles of each labelled net, joined through the layers given."""
+    shapes = []
+    for line in cell.lines:
+        match = re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um; paint (\w+)$", line)
+        if match and match.group(5) in layers:
+            shapes.append((match.group(5), [float(value) for value in match.groups()[:4]]))
+    parent = list(range(len(shapes)))
+
+    def root(k):
+        while parent[k] != k:
+            k = parent[k]
+        return k
+
+    def touch(a, b):
+        return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+    joins = {("metal3", "metal3"), ("metal4", "metal4"), ("metal3", "via3"),
+             ("via3", "metal3"), ("metal4", "via3"), ("via3", "metal4")}
+    for i, (layer_i, rect_i) in enumerate(shapes):
+        for j in range(i):
+            if (layer_i, shapes[j][0]) in joins and touch(rect_i, shapes[j][1]):
+                parent[root(i)] = root(j)
+    nets = {}
+    for text, layer, rect in cell.pins:
+        if layer != "metal3":
+            continue
+        point = [rect.cx, rect.cy, rect.cx, rect.cy]
+        for k, (shape_layer, shape) in enumerate(shapes):
+            if shape_layer == "metal3" and touch(point, shape):
+                nets[text] = [shapes[m] for m in range(len(shapes)) if root(m) == root(k)]
+                break
+    return nets
+
+
+def track_length(rects) -> float:
+    return sum(x1 - x0 for layer, (x0, y0, x1, y1) in rects
+               if layer == "metal3" and x1 - x0 > y1 - y0)
+
+
+def test_mirrored_pair_tracks_are_equal(magic_on_path):
+    from phoslice.cells.comparator import comp_input
+    nets = net_rects(comp_input().cell())
+    for one, two in (("DP", "DN"), ("INP", "INN")):
+        assert track_length(nets[one]) > 5.0
+        assert track_length(nets[one]) == pytest.approx(track_length(nets[two]), abs=0.011)

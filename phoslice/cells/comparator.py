@@ -7,7 +7,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from phoslice.layout.row import Dev, Unit
-from phoslice.primitives.diffpair import DiffPair
+from phoslice.primitives.diffpair import MirroredPair
 
 L_MIN = 0.13
 
@@ -35,11 +35,11 @@ VARACTOR   = (0.15, L_MIN)
 TRIM_BITS  = 7
 
 
-def comp_input() -> DiffPair:
+def comp_input() -> MirroredPair:
     """Input pair and tail of the comparator, a cell of its own for the noise testbench."""
     w, l, n = PAIR
     tail_w, tail_l, tail_n = TAIL
-    return DiffPair("comp_input", kind="p", w=w, l=l, units=n, tail_w=tail_w,
+    return MirroredPair("comp_input", kind="p", w=w, l=l, units=n, tail_w=tail_w,
                     tail_l=tail_l, tail_units=tail_n, gate="TG")
 
 
