@@ -90,11 +90,13 @@ class Cell:
         self.lines.append(f"magic::gencell {generator} {instance} {args}")
         self.lines.append(f"select cell {instance}; move to {um(x)} {um(y)}; select clear")
 
-    def use(self, subcell: "Cell", instance: str, x: float, y: float) -> None:
-        """Place a subcell with its origin at (x, y)."""
+    def use(self, subcell: "Cell", instance: str, x: float, y: float,
+            turned: bool = False) -> None:
+        """Place a subcell with its origin at (x, y), upside down when turned."""
         if subcell not in self.subcells:
             self.subcells.append(subcell)
-        self.lines.append(f"getcell {subcell.name} child 0 0 parent {um(x)} {um(y)}")
+        flip = "v " if turned else ""
+        self.lines.append(f"getcell {subcell.name} {flip}child 0 0 parent {um(x)} {um(y)}")
         self.lines.append(f"identify {instance}")
         self.lines.append("select clear")
 

@@ -139,6 +139,7 @@ class MirroredPair(DiffPair):
     tracks: dict = field(default_factory=dict, repr=False)   # (side, level, net, half) -> Rect
     exits: dict = field(default_factory=dict, repr=False)    # net -> (x, y) of its port
     ring: Rect | None = field(default=None, repr=False)
+    shield_y: float = field(default=0.0, repr=False)             # outer gate-side shield
 
     def __post_init__(self):
         super().__post_init__()
@@ -268,6 +269,7 @@ class MirroredPair(DiffPair):
             self.tracks[("t", 2, supply, left)] = wires.hline(cell, "metal3", middle, x0, x1)
             guardring.via_to_ring(cell, self.ring, "left" if left else "right", middle)
         outer = height("t", outermost)
+        self.shield_y = outer
         self.tracks[("t", outermost, supply, None)] = wires.hline(cell, "metal3", outer,
                                                                    tie[True], tie[False])
         for side_name in ("left", "right"):
