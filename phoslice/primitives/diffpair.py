@@ -293,11 +293,13 @@ class MirroredPair(DiffPair):
         # both of its pieces
         for side in ("b", "t"):
             _, high = self.crossing(side)
-            for net, left in ((a_net[side], False), (b_net[side], True)):
-                rect = self.tracks[(side, high, net, left)]
-                x = magic.snap(rect.x0 + 0.3 if left else rect.x1 - 0.3)
-                self.exits[net] = (x, rect.cy)
-                cell.label(net, "metal3", magic.centred(x, rect.cy, 0.1, 0.1))
+            a_rect = self.tracks[(side, high, a_net[side], False)]
+            b_rect = self.tracks[(side, high, b_net[side], True)]
+            x = magic.snap(a_rect.x1 - 0.3)
+            for net, rect, x_port in ((a_net[side], a_rect, x),
+                                      (b_net[side], b_rect, wires.mirror_x(x, centre))):
+                self.exits[net] = (x_port, rect.cy)
+                cell.label(net, "metal3", magic.centred(x_port, rect.cy, 0.1, 0.1))
         tail = self.tracks[("b", 1, "TAIL", None)]
         cell.label("TAIL", "metal3", magic.centred(tail.cx, tail.cy, 0.1, 0.1))
         if self.tailed:

@@ -1,0 +1,110 @@
+# ==============================================================================
+# test_comparator.py
+# Comparator layout: trim banks, mirror symmetry, frame and ports
+# ==============================================================================
+import re
+import shutil
+from collections import Counter
+
+import pytest
+
+from phoslice.cells import comparator
+from phoslice.cells.grpdrv import X_RANGE
+from phoslice.layout.row import probe
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    assert shutil.which("magic"), "magic is not on PATH"
+    layout = comparator.ComparatorLayout(comparator.Comparator())
+    return layout, layout.cell()
+
+
+def placements(cell) -> dict:
+    """Instance name -> lower-left corner of every kit device."""
+    found = {}
+    for line in cell.lines:
+        match = re.match(r"select cell (\S+); move to (\S+)um (\S+)um", line)
+        if match:
+            found[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return found
+
+
+# ---- Trim banks --------------------------------------------------------------
+
+def test_bank_holds_each_bit_once_a_unit():
+    slots = comparator.bank_slots()
+    counts = Counter(bit for bit, _, _ in slots)
+    assert counts == {bit: 2 ** bit for bit in range(comparator.TRIM_BITS)}
+    places = [(column, row) for _, column, row in slots]
+    assert len(set(places)) == len(places)
+
+
+def test_bank_bits_are_spread_over_columns():
+    slots = comparator.bank_slots()
+    for bit in (4, 5, 6):
+        rows = {row for b, _, row in slots if b == bit}
+        assert len(rows) == comparator.UPPER_ROWS
+    columns = len(comparator.UPPER_BITS) - 1
+    for bit in range(comparator.TRIM_BITS):
+        found = [column for b, column, _ in slots if b == bit]
+        if len(set(found)) > 1:
+            assert sum(found) / len(found) == pytest.approx(columns / 2, abs=0.5)
+
+
+# ---- Symmetry ----------------------------------------------------------------
+
+def test_dn_bank_mirrors_dp_bank(drawn):
+    layout, cell = drawn
+    where = placements(cell)
+    width = 1.49    # bbox of the minimum varactor
+    dp = sorted((round(x, 3), round(y, 3)) for name, (x, y) in where.items()
+                if name.startswith("xtp"))
+    dn = sorted((round(2 * comparator.AXIS - x - width, 3), round(y, 3))
+                for name, (x, y) in where.items() if name.startswith("xtn"))
+    assert len(dp) == len(dn) == 127
+    assert dp == dn
+
+
+def test_dn_vdd_units_sit_where_bit_6_sits(drawn):
+    layout, cell = drawn
+    where = placements(cell)
+    bit6 = {(round(x, 3), round(y, 3)) for name, (x, y) in where.items()
+            if name.startswith("xtp6_")}
+    vdd = {(round(2 * comparator.AXIS - x - 1.49, 3), round(y, 3))
+           for name, (x, y) in where.items()
+           if name.startswith("xtn") and int(name[3:]) < 64}
+    assert bit6 == vdd
+
+
+@pytest.mark.parametrize("left, right", [("xlpa", "xlpb"), ("xlna", "xlnb"), ("xrdn", "xrdp"),
+                                         ("xrqp", "xrqn"), ("xqpn", "xqnn"), ("xqpp", "xqnp"),
+                                         ("xvan1", "xvan2"), ("xvap1", "xvap2")])
+def test_latch_devices_are_mirrored(drawn, left, right):
+    layout, cell = drawn
+    where = placements(cell)
+    assert where[left][1] == pytest.approx(where[right][1])
+    centres = [where[name][0] + probe(layout.devices[name].dev).bbox.w / 2
+               for name in (left, right)]
+    assert sum(centres) / 2 == pytest.approx(comparator.AXIS, abs=0.006)
+
+
+# ---- Frame and ports ---------------------------------------------------------
+
+def test_comparator_fits_the_column(drawn):
+    layout, cell = drawn
+    width, height = layout.size
+    assert width <= X_RANGE[1] - X_RANGE[0] + 1e-9
+
+
+def test_comparator_labels_every_port(drawn):
+    layout, cell = drawn
+    assert set(cell.ports) == set(comparator.Comparator().ports())
+
+
+def test_inputs_leave_at_the_bottom_edge_mirrored(drawn):
+    layout, cell = drawn
+    _, inp = cell.pin("INP")
+    _, vcmp = cell.pin("VCMP")
+    assert inp.cy < 0.5 and vcmp.cy < 0.5
+    assert inp.cx + vcmp.cx == pytest.approx(2 * comparator.AXIS, abs=0.05)
