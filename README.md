@@ -58,9 +58,9 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| phoslice/layout | Magic Tcl writer and runner, device rows, packed device rows, SPICE rendering, the PDK's rule values |
+| phoslice/layout | Magic Tcl writer and runner, device rows, packed device rows, rows placed by hand with their wiring, SPICE rendering, the PDK's rule values |
 | phoslice/primitives | mim_array (MIM unit, JS capacitor array), mirror, diffpair, tgate, guardring |
-| phoslice/cells | cells of the slice: the assembled DAC (capdac), sampler, group drivers (grpdrv), VCM switches, control buffers |
+| phoslice/cells | cells of the slice: the assembled DAC (capdac), sampler, group drivers (grpdrv), VCM switches, control buffers, comparator and its input pair (comp_input) |
 | phoslice/model | behavioural model of the reference's redundant JS search |
 | phoslice/checks | own layout checks (dummy units, guard-ring closure) |
 | phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating, switch charge of every step), the control sequence of a conversion and the generator of the assembled DAC's testbenches |
