@@ -428,7 +428,7 @@ class ComparatorLayout:
             cell.paint("metal1", Rect(x - 0.15, pair_band, x + 0.15, bank_y0 + band / 2))
         vss_low = min(bottom_bus.values()) - wires.VIA_END
         vline(cell, "metal4", VSS_LINE, vss_low, sink_y + wires.VIA_END)
-        stack(cell, "metal1", "metal4", VSS_LINE, sink_y, upright=False)
+        stack(cell, "metal1", "metal4", VSS_LINE, sink_y)
         for y in (bank_top - band / 2, top_y0 + band / 2):
             stack(cell, "metal1", "metal4", VDD_LINE, y, upright=False)
         vline(cell, "metal4", VDD_LINE, bank_top - band / 2 - wires.VIA_END,
