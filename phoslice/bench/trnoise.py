@@ -16,6 +16,12 @@ from pathlib import Path
 # times long, so that one decision sees one value, and short against a DAC step, so
 # that successive decisions are nearly independent.
 NT_NS     = 5.0
+# With a trnoise source on the comparator, ngspice 45 stops at a clock edge with
+# "timestep too small" on a supply branch when the step is free to grow between edges
+# (seen at 17.05 ns of this deck at tt with NT of 1, 4, 4.7 and 5 ns, and with a 5 ps
+# print step). A step bounded to TMAX_PS runs through; a deck with this source bounds
+# its step so.
+TMAX_PS   = 50
 SHAPE     = math.sqrt(2.0 / 3.0)
 ROW       = "noise"
 TABLE     = Path("doc/comparator_noise.csv")
@@ -151,7 +157,7 @@ Xc inp vcmp clk pd t0 t1 t2 t3 t4 t5 t6 outp outn valid vdd 0 comparator
 
 .control
 let half = vsup / 2
-tran 20p {stop:g}n
+tran 20p {stop:g}n 0 {TMAX_PS}p
 meas tran noise_rms rms v(vcmp,base) from=0 to={stop:g}n
 let trnoise_rms_mv = noise_rms * 1000
 echo "trnoise_rms_mv = $&trnoise_rms_mv"
