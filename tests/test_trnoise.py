@@ -1,8 +1,7 @@
 # ==============================================================================
 # test_trnoise.py
-# trnoise sizing, noise table and S-curve fit
+# Noise source, noise table and S-curve fit
 # ==============================================================================
-import math
 from pathlib import Path
 
 import numpy as np
@@ -16,26 +15,16 @@ VALUES = "row,where,value,unit,netlist\nnoise,tt,0.45,mV,extracted\nnoise,ff_hot
 
 # ---- Sizing ------------------------------------------------------------------
 
-def test_amplitude_makes_up_for_the_interpolation():
-    assert trnoise.amplitude(0.5) == pytest.approx(0.5 / math.sqrt(2 / 3))
+def test_source_line_carries_the_noise_and_the_hold():
+    line = trnoise.source("Vn", "a", "b", 0.45)
+    assert line == "Vn a b dc 0 trrandom(2 10n 9.5n 0.4500m 0)"
+    assert trnoise.source("Vn", "a", "b", 0.45, hold_ns=25, delay_ns=3).endswith("trrandom(2 25n 3n 0.4500m 0)")
 
 
 @pytest.mark.parametrize("bad", [0.0, -0.4, float("nan")])
-def test_amplitude_refuses_a_bad_noise(bad):
+def test_a_bad_noise_is_refused(bad):
     with pytest.raises(trnoise.NoiseTableError):
-        trnoise.amplitude(bad)
-
-
-def test_interpolated_draws_have_the_planned_rms():
-    # second opinion on SHAPE: a linearly interpolated unit sequence, sampled densely
-    draws = np.random.default_rng(7).normal(size=20001)
-    fine = np.interp(np.linspace(0, 20000, 2000001), np.arange(20001), draws)
-    assert np.sqrt(np.mean(fine ** 2)) == pytest.approx(trnoise.SHAPE, rel=0.02)
-
-
-def test_source_line_carries_the_amplitude():
-    line = trnoise.source("Vn", "a", "b", 0.45)
-    assert line.startswith("Vn a b dc 0 trnoise(0.5511m 5n")
+        trnoise.source("Vn", "a", "b", bad)
 
 
 # ---- Tables ------------------------------------------------------------------
@@ -66,9 +55,9 @@ def test_table_round_trip(tmp_path):
     assert trnoise.read_table(path) == {"tt": 0.45, "ff_hot": 0.58}
 
 
-def test_an_amplitude_edited_by_hand_is_refused(tmp_path):
+def test_a_hold_edited_by_hand_is_refused(tmp_path):
     path = trnoise.write_table({"tt": 0.45}, "run", tmp_path / "t.csv")
-    path.write_text(path.read_text().replace("0.5511", "0.6000"))
+    path.write_text(path.read_text().replace("0.4500,10", "0.4500,5"))
     with pytest.raises(trnoise.NoiseTableError):
         trnoise.read_table(path)
 
@@ -88,7 +77,7 @@ def test_committed_deck_is_the_generated_one():
 def test_a_stale_deck_is_reported(tmp_path):
     out = tmp_path / "deck.sp"
     assert trnoise.main(["deck", "--table", str(ROOT / trnoise.TABLE), "--out", str(out)]) == 0
-    out.write_text(out.read_text().replace("0 trnoise(", "0 trnoise(1"))
+    out.write_text(out.read_text().replace("trrandom(2 10n", "trrandom(2 5n"))
     assert trnoise.main(["deck", "--table", str(ROOT / trnoise.TABLE), "--out", str(out),
                          "--check"]) == 1
 

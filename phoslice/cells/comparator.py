@@ -18,15 +18,20 @@ L_MIN = 0.13
 
 # ---- Sizes -------------------------------------------------------------------
 #
-# The pair runs near moderate inversion on a two-finger tail, so that the trim step, the
-# latch's share of the offset and the noise all scale with a small I/gm. The trim is a
-# bank of minimum PMOS varactors on each integration node. A varactor's source and drain
-# go to its trim bit on the DP side, and to VDD (half scale) or VSS on the DN side, so
-# one code step moves one unit and both nodes carry the same 127 gates.
+# The pair runs near moderate inversion, so that the trim step, the latch's share of the
+# offset and the noise all scale with a small I/gm. The trim is a bank of PMOS varactors
+# on each integration node. A varactor's source and drain go to its trim bit on the DP
+# side, and to VDD (half scale) or VSS on the DN side, so one code step moves one unit
+# and both nodes carry the same 127 gates.
+#
+# The varactor is 0.26 um long. In the kit's post-layout model a 0.13 um PMOS switches
+# 0.043 fF between depletion and inversion, against 0.24 fF at 0.26 um, and the
+# extracted trim range at 0.13 um was a sixth of the schematic's.
 #
 # In reset and power-down the tail, the SR latch's low side, the VALID pull-up and the
-# PD inverter's PMOS are off. They are drawn at L 0.2 um or more, since at ff_hot an
-# off PMOS at 0.13 um leaks 4.3 nA/um against 1.0 nA/um at 0.2 um.
+# PD inverter's PMOS are off. At ff_hot an off PMOS leaks 4.3 nA/um at 0.13 um, 1.0 at
+# 0.2 um and 0.33 at 0.5 um, so the logic PMOS that are off there are drawn at L_OFF.
+# An off NMOS leaks less at 0.13 um (1.9 nA/um) than at 0.2 um (5.4), so NMOS stay short.
 
 PAIR       = (1.00, 0.50, 4)     # W, L, fingers a side
 TAIL       = (1.00, 0.26, 4)     # W, L, fingers
@@ -40,8 +45,8 @@ LOGIC_N    = 0.15
 LOGIC_P    = 0.30
 GATE_N     = 0.30                # SR latch and VALID
 GATE_P     = 0.60
-L_OFF      = 0.20                # PMOS that are off in reset and power-down
-VARACTOR   = (0.15, L_MIN)
+L_OFF      = 0.40                # PMOS that are off in reset and power-down
+VARACTOR   = (0.15, 0.26)
 TRIM_BITS  = 7
 
 
