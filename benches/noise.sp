@@ -70,5 +70,7 @@ noise v(rn) Iref lin 2 1k 2k
 let kt = onoise_total^2 / (4 * 1k * 1k)
 let vn_hand_mv = sqrt(4 * kt * (2 / 3) / ($gm * $t_int)) * 1000
 echo "vn_hand_mv = $&vn_hand_mv"
+let noise_hand_ratio = vn_rms_mv / vn_hand_mv
+echo "noise_hand_ratio = $&noise_hand_ratio"
 .endc
 .end

@@ -1,6 +1,6 @@
 # ==============================================================================
 # scurve.py
-# Probit fit of the comparator's decisions under trnoise
+# Probit fit of the comparator's decisions under the noise source
 # ==============================================================================
 from __future__ import annotations
 

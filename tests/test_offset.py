@@ -1,0 +1,128 @@
+# ==============================================================================
+# test_offset.py
+# Offset table of the comparator's mismatch samples
+# ==============================================================================
+import pytest
+
+from phoslice.bench import offset
+
+
+def sample(spec, corner, number, untrim=-2.5, code=60, trim=0.25, seed=None, extra=""):
+    folder = spec / offset.BENCH / f"{corner}_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* run\n.option seed={seed or number} \n.temp 27\n")
+    (folder / "run.log").write_text(
+        f"q = 1.2\nvos_untrim_mv = {untrim}\nq = 0.0\ntrim_code = {code}\n"
+        f"trim_saturated = 0\nvos_trim_mv = {trim}\n{extra}")
+    return folder
+
+
+# ---- One sample ----------------------------------------------------------------------
+
+def test_a_sample_is_read(tmp_path):
+    row = offset.read_sample(sample(tmp_path, "tt", 3, untrim=4.1, code=71, trim=-0.3))
+    assert row == {"seed": 3, "vos_untrim_mv": 4.1, "trim_code": 71, "vos_trim_mv": -0.3}
+
+
+@pytest.mark.parametrize("change", [
+    lambda f: (f / "run.log").write_text("vos_untrim_mv = 1\ntrim_code = 3\n"),
+    lambda f: (f / "run.log").write_text("vos_untrim_mv = 1\ntrim_code = 3\nvos_trim_mv = x\n"),
+    lambda f: (f / "run.log").write_text("vos_untrim_mv = nan\ntrim_code = 3\nvos_trim_mv = 1\n"),
+    lambda f: (f / "run.log").unlink(),
+    lambda f: (f / "run.sp").write_text("* no seed\n"),
+    lambda f: (f / "run.log").write_text("vos_untrim_mv = 1\ntrim_code = 128\nvos_trim_mv = 1\n"),
+    lambda f: (f / "run.log").write_text("vos_untrim_mv = 1\ntrim_code = 3.5\nvos_trim_mv = 1\n"),
+    lambda f: (f / "run.log").write_text(
+        "vos_untrim_mv = 1\ntrim_code = 3\nvos_trim_mv = 1\nvos_trim_mv = 2\n"),
+])
+def test_a_missing_or_garbled_sample_fails(tmp_path, change):
+    folder = sample(tmp_path, "tt", 1)
+    change(folder)
+    with pytest.raises(offset.OffsetError):
+        offset.read_sample(folder)
+
+
+def test_codes_at_the_ends_are_codes(tmp_path):
+    assert offset.read_sample(sample(tmp_path, "tt", 1, code=0))["trim_code"] == 0
+    assert offset.read_sample(sample(tmp_path, "tt", 2, code=127))["trim_code"] == 127
+
+
+# ---- Samples of a run ----------------------------------------------------------------
+
+def test_samples_sort_by_corner_and_number(tmp_path):
+    for number in (10, 2, 1):
+        sample(tmp_path, "ss_cold", number)
+    sample(tmp_path, "ff_hot", 1)
+    rows = offset.collect(tmp_path)
+    assert [(row["corner"], row["sample"]) for row in rows] == [
+        ("ff_hot", 1), ("ss_cold", 1), ("ss_cold", 2), ("ss_cold", 10)]
+
+
+def test_a_run_without_samples_fails(tmp_path):
+    (tmp_path / offset.BENCH / "tt").mkdir(parents=True)
+    with pytest.raises(offset.OffsetError):
+        offset.collect(tmp_path)
+
+
+# ---- Summary -------------------------------------------------------------------------
+
+def rows(values, corner="tt", codes=None):
+    codes = codes or [64] * len(values)
+    return [{"corner": corner, "sample": k + 1, "seed": k + 1, "vos_untrim_mv": 10 * v,
+             "trim_code": c, "vos_trim_mv": v} for k, (v, c) in enumerate(zip(values, codes))]
+
+
+def test_sigma_is_the_sample_sigma_that_signoff_prints():
+    # signoff printed sigma 0.265165 mV for these two residuals (comp_offset, tt, 2 samples)
+    figures = offset.summary(rows([0.65625, 1.03125]))["tt"]
+    assert figures["trim_sigma_mv"] == pytest.approx(0.265165, abs=1e-6)
+    assert figures["untrim_sigma_mv"] == pytest.approx(2.65165, abs=1e-5)
+
+
+def test_summary_does_not_depend_on_order():
+    forward = offset.summary(rows([0.2, -0.9, 0.4], codes=[0, 64, 127]))
+    backward = offset.summary(rows([0.4, -0.9, 0.2], codes=[127, 64, 0]))
+    assert forward == backward
+
+
+def test_least_and_greatest_code_and_saturation():
+    figures = offset.summary(rows([0.1, 0.2, 0.3], codes=[5, 127, 64]))["tt"]
+    assert (figures["code_min"], figures["code_max"], figures["saturated"]) == (5, 127, 1)
+    figures = offset.summary(rows([0.1, 0.2, 0.3], codes=[64, 0, 126]))["tt"]
+    assert (figures["code_min"], figures["code_max"], figures["saturated"]) == (0, 126, 1)
+
+
+def test_corners_are_kept_apart():
+    summary = offset.summary(rows([0.1, 0.3]) + rows([1.0, 3.0], corner="ff_hot"))
+    assert summary["tt"]["trim_mean_mv"] == pytest.approx(0.2)
+    assert summary["ff_hot"]["trim_mean_mv"] == pytest.approx(2.0)
+
+
+def test_one_sample_gives_no_sigma():
+    with pytest.raises(offset.OffsetError):
+        offset.summary(rows([0.1]))
+
+
+# ---- Table and command ---------------------------------------------------------------
+
+def test_table_names_its_generator_and_run(tmp_path):
+    sample(tmp_path, "tt", 1, untrim=-3.25, code=70, trim=0.125)
+    sample(tmp_path, "tt", 2)
+    out = tmp_path / "offset.csv"
+    assert offset.main(["table", str(tmp_path), "--run", "signoff sim X", "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "# generated by python3 -m phoslice.bench.offset table from: signoff sim X"
+    assert lines[1] == "corner,sample,seed,vos_untrim_mv,trim_code,vos_trim_mv"
+    assert lines[2] == "tt,1,1,-3.2500,70,0.1250"
+
+
+def test_a_table_without_its_run_fails(tmp_path):
+    sample(tmp_path, "tt", 1)
+    sample(tmp_path, "tt", 2)
+    assert offset.main(["table", str(tmp_path), "--out", str(tmp_path / "t.csv")]) == 1
+
+
+def test_a_garbled_run_fails_the_command(tmp_path):
+    sample(tmp_path, "tt", 1)
+    sample(tmp_path, "tt", 2, extra="vos_trim_mv = 9\n")
+    assert offset.main(["summary", str(tmp_path)]) == 1
