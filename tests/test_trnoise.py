@@ -140,3 +140,21 @@ def test_a_bad_log_fails(text):
 def test_main_fails_without_a_log(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert scurve.main([]) == 1
+
+
+def test_deck_prints_the_levels_it_applies():
+    import re
+    text = trnoise.deck(0.4)
+    first, step = map(float, re.search(r"let lv = (\S+) \+ k \* (\S+)", text).groups())
+    applied = [float(v) * 1000 for v in re.findall(r"\{vcm([+-][\d.]+)\}", text)]
+    printed = [first + k * step for k in range(len(trnoise.levels(0.4)))]
+    assert printed == pytest.approx(trnoise.levels(0.4), abs=1e-4)
+    assert sorted(set(round(v, 4) for v in applied)) == pytest.approx(printed, abs=1e-3)
+
+
+def test_fit_leaves_a_start_at_zero():
+    # counts of the schematic S-curve at tt; a grid search puts the mean at -0.009 mV
+    levels = [-1.12525 + k * 0.22505 for k in range(11)]
+    highs = [0, 0, 2, 9, 14, 21, 25, 33, 40, 38, 40]
+    mean, sigma = scurve.fit([(lv, h, 40) for lv, h in zip(levels, highs)])
+    assert mean == pytest.approx(-0.0089, abs=0.0005) and sigma == pytest.approx(0.4400, abs=5e-4)

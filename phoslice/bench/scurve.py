@@ -63,8 +63,13 @@ def fit(points) -> tuple[float, float]:
 
     start = [float(np.interp(0.5, high / count, level)) if np.all(np.diff(high / count) >= 0)
              else float(level.mean()), math.log(max(np.ptp(level) / 4, 1e-3))]
+    # Nelder-Mead's own first simplex moves a zero coordinate by 0.00025 only, so a fit
+    # that starts at a mean of 0 mV stays there; the simplex spans the levels instead.
+    span = max(float(np.ptp(level)), 1e-3)
+    simplex = [start, [start[0] + span / 8, start[1]], [start[0], start[1] + 0.3]]
     result = optimize.minimize(cost, start, method="Nelder-Mead",
-                               options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 4000})
+                               options={"xatol": 1e-7, "fatol": 1e-10, "maxiter": 4000,
+                                        "initial_simplex": simplex})
     if not result.success:
         raise ScurveError(f"fit did not converge: {result.message}")
     return float(result.x[0]), float(math.exp(result.x[1]))
