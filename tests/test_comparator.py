@@ -42,7 +42,7 @@ def test_bank_holds_each_bit_once_a_unit():
 
 def test_bank_bits_are_spread_over_columns():
     slots = comparator.bank_slots()
-    for bit in (4, 5, 6):
+    for bit in (5, 6):
         rows = {row for b, _, row in slots if b == bit}
         assert len(rows) == comparator.UPPER_ROWS
     columns = len(comparator.UPPER_BITS) - 1
@@ -57,7 +57,7 @@ def test_bank_bits_are_spread_over_columns():
 def test_dn_bank_mirrors_dp_bank(drawn):
     layout, cell = drawn
     where = placements(cell)
-    width = 1.49    # bbox of the minimum varactor
+    width = 1.62    # bbox of the varactor
     dp = sorted((round(x, 3), round(y, 3)) for name, (x, y) in where.items()
                 if name.startswith("xtp"))
     dn = sorted((round(2 * comparator.AXIS - x - width, 3), round(y, 3))
@@ -71,7 +71,7 @@ def test_dn_vdd_units_sit_where_bit_6_sits(drawn):
     where = placements(cell)
     bit6 = {(round(x, 3), round(y, 3)) for name, (x, y) in where.items()
             if name.startswith("xtp6_")}
-    vdd = {(round(2 * comparator.AXIS - x - 1.49, 3), round(y, 3))
+    vdd = {(round(2 * comparator.AXIS - x - 1.62, 3), round(y, 3))
            for name, (x, y) in where.items()
            if name.startswith("xtn") and int(name[3:]) < 64}
     assert bit6 == vdd

@@ -142,20 +142,21 @@ class Comparator:
 # up on Metal4 lines beside AXIS with a VDD shield between them, QP and QN on lines
 # further out.
 #
-# A bank holds 7 columns of minimum varactors. Each unit's drain and source are joined
-# on Metal2 and reach a Metal3 line over its column; the lines of the upper 16 rows rise
-# to the Metal4 buses of bits 6, 5 and 4 above the bank, those of the lower 3 rows fall
-# to the buses of bits 3 to 0 below it. Gates are joined along each row and tied to
-# the DP or DN line. DN's bank is the mirror of DP's: the places of bit 6 go to VDD and
-# the others to VSS, so both banks hold the same pattern at mid code.
+# A bank holds 6 columns of varactors in 24 rows. Rows go in pairs, the upper row turned
+# over, so that the two rows share one gate bridge and the bridge has no bar beside it.
+# Each unit's drain and source are joined on Metal2 and reach a Metal3 line over its
+# column; the lines of the upper 16 rows rise to the Metal4 buses of bits 6 and 5 above
+# the bank, those of the lower 8 rows fall to the buses of bits 4 to 0 below it. The
+# bridges are tied to the DP or DN line. DN's bank is the mirror of DP's: the places of
+# bit 6 go to VDD and the others to VSS, so both banks hold the same pattern at mid code.
 
 AXIS        = 8.0
 BANK_SPACE  = 0.30    # diffusion gap inside a bank (Act.b 0.21)
-BANK_PITCH  = 1.56    # row pitch, Metal2 of the gate bridge to the next row's bar
-UPPER_BITS  = (6, 5, 6, 4, 6, 5, 6)   # columns from the outer edge, upper rows
-LOWER_BITS  = (3, 2, 1, 3, 0, 2, 3)   # lower rows
+BAR_SPACE   = 0.25    # bars of one row pair to the next (Mn.b 0.21)
+UPPER_BITS  = (6, 5, 6, 6, 5, 6)   # columns from the outer edge, upper rows
+LOWER_BITS  = (4, 1, 3, 2, 0, 4)   # lower rows
 UPPER_ROWS  = 16
-LOWER_ROWS  = 3
+LOWER_ROWS  = 8
 BUS_P       = 0.50    # Metal4 bus pitch
 BUS_GAP     = 0.35    # bank pads to the nearest bus
 ROW_SPACE   = 0.40    # metal of one row to the next, or to a ring band
@@ -232,10 +233,10 @@ class ComparatorLayout:
                             ("xvan2", False), ("xvan4", True), ("xsrn3", False),
                             ("xsrn4", False), ("xenn", True), ("xckn2", True), ("xckn1", True)],
                            4, set(LINES) | {"VSS"})
-        logic_p = self.row([("xsrp2", True), ("xsrp1", False), ("xvap3", True), ("xvap1", True),
-                            ("xvap2", False), ("xvap4", False), ("xsrp3", True),
-                            ("xsrp4", False), ("xenp", True), ("xckp2", True), ("xckp1", False)],
-                           4, set(LINES) | {"VDD", "VA3"})
+        logic_p = self.row([("xenp", False), ("xsrp2", True), ("xsrp1", False), ("xvap3", True),
+                            ("xvap1", True), ("xvap2", False), ("xvap4", False), ("xsrp3", True),
+                            ("xsrp4", False), ("xckp2", False), ("xckp1", True)],
+                           5, set(LINES) | {"VDD", "VA3"})
         return {"core_p": core_p, "core_n": core_n, "logic_n": logic_n, "logic_p": logic_p}
 
     # ---- Cell ----------------------------------------------------------------
@@ -271,16 +272,21 @@ class ComparatorLayout:
         column_x = [magic.snap(x_out - unit_w / 2 - c * (unit_w + BANK_SPACE))
                     for c in range(len(UPPER_BITS))]
         bar_low = min(geometry.pads["D"].y0, geometry.pads["S"].y0) - geometry.diff.cy
-        gate_low = geometry.pads["G"].y0 - geometry.diff.cy
-        gate_high = geometry.pads["G"].y1 - geometry.diff.cy
+        gate_mid = geometry.pads["G"].cy - geometry.diff.cy
+        gate_half = geometry.pads["G"].h / 2
 
+        # rows in pairs, the upper one turned over onto the shared gate bridge
         lower_bits = sorted(set(LOWER_BITS))
         upper_bits = sorted(set(UPPER_BITS))
         bottom_bus = {bit: magic.snap(inner_y + BUS_GAP + (len(lower_bits) - 1 - k) * BUS_P)
                       for k, bit in enumerate(lower_bits)}
         row_y0 = magic.snap(max(bottom_bus.values()) + BUS_GAP - bar_low)
-        row_y = [magic.snap(row_y0 + r * BANK_PITCH) for r in range(LOWER_ROWS + UPPER_ROWS)]
-        top_bus = {bit: magic.snap(row_y[-1] + gate_high + BUS_GAP + k * BUS_P)
+        pair_pitch = magic.snap(2 * gate_mid - 2 * bar_low + BAR_SPACE)
+        rows_total = LOWER_ROWS + UPPER_ROWS
+        row_y = [magic.snap(row_y0 + (r // 2) * pair_pitch + (r % 2) * 2 * gate_mid)
+                 for r in range(rows_total)]
+        bridge_y = [magic.snap(y + gate_mid) for y in row_y[::2]]
+        top_bus = {bit: magic.snap(row_y[-1] - bar_low + BUS_GAP + k * BUS_P)
                    for k, bit in enumerate(upper_bits)}
 
         # trim banks
@@ -301,7 +307,7 @@ class ComparatorLayout:
                     counters[net] += 1
                     x = wires.mirror_x(column_x[column], AXIS)
                 unit = Unit(self.varactor, name, net, side, net)
-                placed = wires.place(cell, unit, x - unit_w / 2, row_y[row])
+                placed = wires.place(cell, unit, x - unit_w / 2, row_y[row], turned=row % 2 == 1)
                 d, s = placed.pad("D"), placed.pad("S")
                 bar = Rect(min(d.x0, s.x0), min(d.y0, s.y0), max(d.x1, s.x1), max(d.y1, s.y1))
                 cell.paint("metal2", bar)
@@ -337,15 +343,15 @@ class ComparatorLayout:
                     hline(cell, "metal4", bus_y, VSS_LINE - TRACK_W / 2, inner + wires.VIA_END)
 
         # gate bridges onto the DP and DN lines
-        for row in range(LOWER_ROWS + UPPER_ROWS):
-            y0, y1 = row_y[row] + gate_low, row_y[row] + gate_high
+        for y in bridge_y:
             for side in ("DP", "DN"):
                 line = LINES[side]
                 outer = column_x[0] + geometry.pads["G"].x1
                 if side == "DN":
                     outer = wires.mirror_x(column_x[0], AXIS) + geometry.pads["G"].x0
-                cell.paint("metal2", Rect(min(line - 0.15, outer), y0, max(line + 0.15, outer), y1))
-                stack(cell, "metal2", "metal4", line, (y0 + y1) / 2)
+                cell.paint("metal2", Rect(min(line - 0.15, outer), y - gate_half,
+                                          max(line + 0.15, outer), y + gate_half))
+                stack(cell, "metal2", "metal4", line, y)
 
         # rows above the banks
         rows = self.rows()

@@ -83,12 +83,15 @@ class Cell:
     def paint(self, layer: str, rect: Rect) -> None:
         self.lines.append(f"{rect.tcl()}; paint {layer}")
 
-    def device(self, generator: str, instance: str, x: float, y: float, **params) -> None:
-        """Place a kit device from its Magic generator, lower left corner at (x, y)."""
+    def device(self, generator: str, instance: str, x: float, y: float, turned: bool = False,
+               **params) -> None:
+        """Place a kit device from its Magic generator, lower left corner at (x, y), upside
+        down when turned; Magic flips it in its own bounding box."""
         args = " ".join(f"{key} {value}" for key, value in params.items())
+        flip = "; upsidedown" if turned else ""
         self.lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
         self.lines.append(f"magic::gencell {generator} {instance} {args}")
-        self.lines.append(f"select cell {instance}; move to {um(x)} {um(y)}; select clear")
+        self.lines.append(f"select cell {instance}; move to {um(x)} {um(y)}{flip}; select clear")
 
     def use(self, subcell: "Cell", instance: str, x: float, y: float,
             turned: bool = False) -> None:

@@ -56,13 +56,25 @@ class Placed:
         return max(self.diff.y1, self.pad("G").y1)
 
 
-def place(cell: Cell, unit: Unit, x0: float, y: float) -> Placed:
-    """Draw a unit with its diffusion's left edge at x0 and its centre line at y."""
-    geometry = probe(unit.dev)
+def turned_over(geometry: Geometry) -> Geometry:
+    """The probed geometry mirrored about y = 0."""
+    def flip(rect: Rect) -> Rect:
+        return Rect(rect.x0, -rect.y1, rect.x1, -rect.y0)
+
+    return Geometry(flip(geometry.bbox), flip(geometry.diff),
+                    {terminal: flip(rect) for terminal, rect in geometry.pads.items()},
+                    tuple((layer, flip(rect)) for layer, rect in geometry.extra),
+                    tuple((terminal, flip(rect)) for terminal, rect in geometry.m1))
+
+
+def place(cell: Cell, unit: Unit, x0: float, y: float, turned: bool = False) -> Placed:
+    """Draw a unit with its diffusion's left edge at x0 and its centre line at y, upside
+    down when turned."""
+    geometry = turned_over(probe(unit.dev)) if turned else probe(unit.dev)
     dx = magic.snap(x0 - geometry.diff.x0)
     dy = magic.snap(y - geometry.diff.cy)
     cell.device(unit.dev.generator, unit.name, dx + geometry.bbox.x0, dy + geometry.bbox.y0,
-                **unit.dev.params())
+                turned, **unit.dev.params())
     for layer, rect in geometry.extra:
         cell.paint(layer, Rect(dx + rect.x0, dy + rect.y0, dx + rect.x1, dy + rect.y1))
     return Placed(unit, geometry, dx, dy)
