@@ -89,6 +89,37 @@ def test_latch_devices_are_mirrored(drawn, left, right):
     assert sum(centres) / 2 == pytest.approx(comparator.AXIS, abs=0.006)
 
 
+def painted(cell, layer: str) -> list:
+    """(x0, y0, x1, y1) of every rectangle painted on a layer."""
+    found = []
+    for line in cell.lines:
+        match = re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um; paint (\S+)$", line)
+        if match and match.group(5) == layer:
+            found.append(tuple(float(match.group(k)) for k in range(1, 5)))
+    return found
+
+
+def test_dp_and_dn_wiring_is_mirrored(drawn):
+    layout, cell = drawn
+    axis = comparator.AXIS
+
+    def mirror(rect):
+        x0, y0, x1, y1 = rect
+        return (round(2 * axis - x1, 3), y0, round(2 * axis - x0, 3), y1)
+
+    lines = {net: [rect for rect in painted(cell, "metal4")
+                   if (rect[0] + rect[2]) / 2 == pytest.approx(comparator.LINES[net])]
+             for net in ("DP", "DN")}
+    assert len(lines["DP"]) == len(lines["DN"]) == 1
+    assert mirror(lines["DN"][0]) == lines["DP"][0]
+
+    bridges = {net: sorted(rect for rect in painted(cell, "metal2")
+                           if rect[0] < comparator.LINES[net] < rect[2] and rect[2] - rect[0] > 2)
+               for net in ("DP", "DN")}
+    assert len(bridges["DP"]) == (comparator.UPPER_ROWS + comparator.LOWER_ROWS) // 2
+    assert sorted(mirror(rect) for rect in bridges["DN"]) == bridges["DP"]
+
+
 # ---- Frame and ports ---------------------------------------------------------
 
 def test_comparator_fits_the_column(drawn):

@@ -164,8 +164,8 @@ BAND_GAP    = 0.25    # row metal to the ring band
 EDGE_PORT   = 0.20    # port label to the cell edge
 
 # Metal4 lines of the core and lanes of the logic, x in um
-LINES = {"DN": AXIS - 0.5, "DP": AXIS + 0.5, "QP": AXIS - 1.4, "QN": AXIS + 1.4,
-         "QPB": AXIS - 2.4, "QNB": AXIS + 2.4, "OUTP": 4.5, "OUTN": 11.5, "VALID": AXIS,
+LINES = {"DN": AXIS - 1.0, "DP": AXIS + 1.0, "QP": AXIS - 1.8, "QN": AXIS + 1.8,
+         "QPB": AXIS - 2.8, "QNB": AXIS + 2.8, "OUTP": 4.5, "OUTN": 11.5, "VALID": AXIS,
          "PD": 12.5, "ENB": 13.0, "CLK": 15.0, "CKB": 16.0}
 TOP_PORTS  = ("CLK", "PD", "OUTP", "OUTN", "VALID")
 CKB_EDGE   = (-0.7, 16.7)    # CKB on Metal5 down both sides to the tail gates
@@ -419,8 +419,7 @@ class ComparatorLayout:
                 y1 = height
             vline(cell, "metal4", x, y0, y1)
             for y in found:
-                if (net, y) != ("DN", exits["DN"][1]):
-                    wires.via(cell, "metal3", x, y)
+                wires.via(cell, "metal3", x, y)
 
         # shield between DP and DN through the bank ring
         y_low, y_high = bank_y0 + band / 2, bank_top - band / 2
@@ -449,9 +448,6 @@ class ComparatorLayout:
             stack(cell, "metal1", "metal4", VDD_LINE, y, upright=False)
         vline(cell, "metal4", VDD_LINE, bank_top - band / 2 - wires.VIA_END,
               top_y0 + band / 2 + wires.VIA_END)
-
-        # DP's entry from comp_input
-        wires.via(cell, "metal3", *exits["DP"])
 
         # input ports at the bottom edge, each between two VDD shields
         shield_y = turned(0.0, pair.shield_y)[1]
