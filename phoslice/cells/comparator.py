@@ -142,13 +142,15 @@ class Comparator:
 # up on Metal4 lines beside AXIS with a VDD shield between them, QP and QN on lines
 # further out.
 #
-# A bank holds 6 columns of varactors in 24 rows. Rows go in pairs, the upper row turned
-# over, so that the two rows share one gate bridge and the bridge has no bar beside it.
-# Each unit's drain and source are joined on Metal2 and reach a Metal3 line over its
-# column; the lines of the upper 16 rows rise to the Metal4 buses of bits 6 and 5 above
-# the bank, those of the lower 8 rows fall to the buses of bits 4 to 0 below it. The
-# bridges are tied to the DP or DN line. DN's bank is the mirror of DP's: the places of
-# bit 6 go to VDD and the others to VSS, so both banks hold the same pattern at mid code.
+# A bank holds 6 columns of varactors in 24 rows, as a seventh column of 0.26 um units
+# would cross AXIS. Rows go in pairs, the upper row turned over, so that the two rows
+# share one gate bridge and no bar runs beside a bridge. Each unit's drain and source are
+# joined on Metal2 and reach a Metal3 line over its column. The lines of the upper 16
+# rows rise to the Metal4 buses of bits 6 and 5 above the bank, and those of the lower 8
+# rows fall to the buses of bits 4 to 0 below it. Each column line serves one bit in the
+# lower rows, so 17 of their places stay empty. The bridges are tied to the DP or DN
+# line. DN's bank is the mirror of DP's: the places of bit 6 go to VDD and the others to
+# VSS, so both banks hold the same pattern at mid code.
 
 AXIS        = 8.0
 BANK_SPACE  = 0.30    # diffusion gap inside a bank (Act.b 0.21)

@@ -85,8 +85,8 @@ class Cell:
 
     def device(self, generator: str, instance: str, x: float, y: float, turned: bool = False,
                **params) -> None:
-        """Place a kit device from its Magic generator, lower left corner at (x, y), upside
-        down when turned; Magic flips it in its own bounding box."""
+        """Place a kit device from its Magic generator, lower left corner at (x, y). A turned
+        device is flipped upside down inside its own bounding box."""
         args = " ".join(f"{key} {value}" for key, value in params.items())
         flip = "; upsidedown" if turned else ""
         self.lines.append(f"box values {um(x)} {um(y)} {um(x)} {um(y)}")
