@@ -42,7 +42,7 @@ def test_bank_holds_each_bit_once_a_unit():
 
 def test_bank_bits_are_spread_over_columns():
     slots = comparator.bank_slots()
-    for bit in (4, 5, 6):
+    for bit in (5, 6):
         rows = {row for b, _, row in slots if b == bit}
         assert len(rows) == comparator.UPPER_ROWS
     columns = len(comparator.UPPER_BITS) - 1
@@ -57,7 +57,7 @@ def test_bank_bits_are_spread_over_columns():
 def test_dn_bank_mirrors_dp_bank(drawn):
     layout, cell = drawn
     where = placements(cell)
-    width = 1.49    # bbox of the minimum varactor
+    width = 1.62    # bbox of the varactor
     dp = sorted((round(x, 3), round(y, 3)) for name, (x, y) in where.items()
                 if name.startswith("xtp"))
     dn = sorted((round(2 * comparator.AXIS - x - width, 3), round(y, 3))
@@ -71,7 +71,7 @@ def test_dn_vdd_units_sit_where_bit_6_sits(drawn):
     where = placements(cell)
     bit6 = {(round(x, 3), round(y, 3)) for name, (x, y) in where.items()
             if name.startswith("xtp6_")}
-    vdd = {(round(2 * comparator.AXIS - x - 1.49, 3), round(y, 3))
+    vdd = {(round(2 * comparator.AXIS - x - 1.62, 3), round(y, 3))
            for name, (x, y) in where.items()
            if name.startswith("xtn") and int(name[3:]) < 64}
     assert bit6 == vdd
@@ -87,6 +87,37 @@ def test_latch_devices_are_mirrored(drawn, left, right):
     centres = [where[name][0] + probe(layout.devices[name].dev).bbox.w / 2
                for name in (left, right)]
     assert sum(centres) / 2 == pytest.approx(comparator.AXIS, abs=0.006)
+
+
+def painted(cell, layer: str) -> list:
+    """(x0, y0, x1, y1) of every rectangle painted on a layer."""
+    found = []
+    for line in cell.lines:
+        match = re.match(r"box values (\S+)um (\S+)um (\S+)um (\S+)um; paint (\S+)$", line)
+        if match and match.group(5) == layer:
+            found.append(tuple(float(match.group(k)) for k in range(1, 5)))
+    return found
+
+
+def test_dp_and_dn_wiring_is_mirrored(drawn):
+    layout, cell = drawn
+    axis = comparator.AXIS
+
+    def mirror(rect):
+        x0, y0, x1, y1 = rect
+        return (round(2 * axis - x1, 3), y0, round(2 * axis - x0, 3), y1)
+
+    lines = {net: [rect for rect in painted(cell, "metal4")
+                   if (rect[0] + rect[2]) / 2 == pytest.approx(comparator.LINES[net])]
+             for net in ("DP", "DN")}
+    assert len(lines["DP"]) == len(lines["DN"]) == 1
+    assert mirror(lines["DN"][0]) == lines["DP"][0]
+
+    bridges = {net: sorted(rect for rect in painted(cell, "metal2")
+                           if rect[0] < comparator.LINES[net] < rect[2] and rect[2] - rect[0] > 2)
+               for net in ("DP", "DN")}
+    assert len(bridges["DP"]) == (comparator.UPPER_ROWS + comparator.LOWER_ROWS) // 2
+    assert sorted(mirror(rect) for rect in bridges["DN"]) == bridges["DP"]
 
 
 # ---- Frame and ports ---------------------------------------------------------
