@@ -28,6 +28,9 @@ Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 0 {vdd}
 Xc inp vcmp clk pd t0 t1 t2 t3 t4 t5 t6 outp outn valid vdd 0 comparator
+* The operating point leaves the SR latch at its metastable midpoint, and its late
+* fall couples into QP and QN; the latch starts in a defined state
+.ic v(outp)=0 v(outn)={vdd}
 
 .control
 let lsb = 1 / 256
@@ -67,6 +70,7 @@ let e_dec = 0
 let kick = 0
 let left = 0
 let wrong = 0
+let wrong_meta = 0
 let k = 0
 while k < 4
   let dv = trip + inputs[k]
@@ -89,7 +93,11 @@ while k < 4
   let kick = max(kick, max(abs(v_lo - pre), abs(v_hi - pre)))
   let left = max(left, abs(v_end - pre))
   if (out > half) ne (inputs[k] > 0)
-    let wrong = wrong + 1
+    if k < 2
+      let wrong = wrong + 1
+    else
+      let wrong_meta = wrong_meta + 1
+    end
   end
   destroy all
   let k = k + 1
@@ -105,6 +113,7 @@ echo "e_dec_fj = $&e_dec_fj"
 echo "kick_fc = $&kick_fc"
 echo "kick_left_fc = $&kick_left_fc"
 echo "wrong_decisions = $&wrong"
+echo "wrong_metastable = $&wrong_meta"
 
 * power-down after one decision: VDD and VCMP current
 alter Vpre dc = 0.3

@@ -19,6 +19,9 @@ Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 0 {vdd}
 Xc inp vcmp clk pd t0 t1 t2 t3 t4 t5 t6 outp outn valid vdd 0 comparator
+* The operating point leaves the SR latch at its metastable midpoint, and its late
+* fall couples into QP and QN; the latch starts in a defined state
+.ic v(outp)=0 v(outn)={vdd}
 
 * ---- Input stage alone, drains held -------------------------------------------
 Vtg tg 0 0
@@ -64,13 +67,14 @@ echo "gm_us = $&gm_us"
 noise v(op,on) Vsp dec 20 1k $f_hi
 let vn_rms_mv = inoise_total * 1000
 echo "vn_rms_mv = $&vn_rms_mv"
+set vn_rms_mv = "$&vn_rms_mv"
 
 * second opinion: thermal noise of the pair over T_int, gamma 2/3, kT from Rref
 noise v(rn) Iref lin 2 1k 2k
 let kt = onoise_total^2 / (4 * 1k * 1k)
 let vn_hand_mv = sqrt(4 * kt * (2 / 3) / ($gm * $t_int)) * 1000
 echo "vn_hand_mv = $&vn_hand_mv"
-let noise_hand_ratio = vn_rms_mv / vn_hand_mv
+let noise_hand_ratio = $vn_rms_mv / vn_hand_mv
 echo "noise_hand_ratio = $&noise_hand_ratio"
 .endc
 .end

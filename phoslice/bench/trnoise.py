@@ -151,6 +151,9 @@ Vt4 t4 0 0
 Vt5 t5 0 0
 Vt6 t6 0 {{vdd}}
 Xc inp vcmp clk pd t0 t1 t2 t3 t4 t5 t6 outp outn valid vdd 0 comparator
+* The operating point leaves the SR latch at its metastable midpoint, and its late
+* fall couples into QP and QN; the latch starts in a defined state
+.ic v(outp)=0 v(outn)={{vdd}}
 
 .control
 let half = vsup / 2
