@@ -112,3 +112,29 @@ def test_mirrored_pair_tracks_are_equal(magic_on_path):
     for one, two in (("DP", "DN"), ("INP", "INN")):
         assert track_length(nets[one]) > 5.0
         assert track_length(nets[one]) == pytest.approx(track_length(nets[two]), abs=0.011)
+
+
+def test_mirrored_pair_tail_is_centred(magic_on_path):
+    from phoslice.cells.comparator import comp_input
+    pair = comp_input()
+    cell = pair.cell()
+    centre = pair.ring.cx
+    for key in (("tail_b", 0, "VDD", None), ("tail_b", 1, "TAIL", None),
+                ("tail_t", 0, "TG", None)):
+        assert pair.tracks[key].cx == pytest.approx(centre, abs=0.006)
+
+    # tail fingers mirrored about the centre, TAIL up the centre on Metal5
+    corners = []
+    for line in cell.lines:
+        match = re.match(r"select cell xt\d+; move to (\S+)um", line)
+        if match:
+            corners.append(float(match.group(1)))
+    width = 1.56    # bbox of the tail finger
+    assert len(corners) == 4
+    assert sorted(round(2 * centre - x - width, 3) for x in corners) == sorted(
+        round(x, 3) for x in corners)
+    metal5 = [re.match(r"box values (\S+)um \S+ (\S+)um", line) for line in cell.lines
+              if line.endswith("paint metal5")]
+    assert len(metal5) == 1
+    x0, x1 = (float(value) for value in metal5[0].groups())
+    assert (x0 + x1) / 2 == pytest.approx(centre, abs=0.006)

@@ -134,13 +134,13 @@ class Comparator:
 
 # ---- Layout ------------------------------------------------------------------
 #
-# Bottom-up: comp_input turned over, so that its input tracks face the bottom edge; the
-# two trim banks side by side in one ntap ring, DN's left and DP's right, with the PMOS
-# latch row above them; the NMOS latch and reset row and the NMOS logic row in a ptap
-# ring; the PMOS logic row in its own ntap ring at the top. Every analog part is mirrored
-# about AXIS, DN, QP and QPB on the left and DP, QN and QNB on the right. DP and DN run
-# up on Metal4 lines beside AXIS with a VDD shield between them, QP and QN on lines
-# further out.
+# Bottom-up: comp_input turned over, so that its tail row and input tracks face the
+# bottom edge and its drain tracks face the banks; the two trim banks side by side in
+# one ntap ring, DN's left and DP's right, with the PMOS latch row above them; the NMOS
+# latch and reset row and the NMOS logic row in a ptap ring; the PMOS logic row in its
+# own ntap ring at the top. Every analog part is mirrored about AXIS, DN, QP and QPB on
+# the left and DP, QN and QNB on the right. DP and DN run up on Metal4 lines beside AXIS
+# with a VDD shield between them, QP and QN on lines further out.
 #
 # A bank holds 6 columns of varactors in 24 rows, as a seventh column of 0.26 um units
 # would cross AXIS. Rows go in pairs, the upper row turned over, so that the two rows
@@ -441,7 +441,8 @@ class ComparatorLayout:
 
         # supplies: rings strapped to comp_input's, the VSS line, the VDD line
         pair_band = magic.snap(pair_top - band / 2)
-        for x in tie_x["ntap"]:
+        for side_name in ("left", "right"):
+            x = magic.snap(guardring.centre_x(pair.ring, side_name) + shift_x)
             cell.paint("metal1", Rect(x - 0.15, pair_band, x + 0.15, bank_y0 + band / 2))
         vss_low = min(bottom_bus.values()) - wires.VIA_END
         vline(cell, "metal4", VSS_LINE, vss_low, sink_y + wires.VIA_END)

@@ -99,8 +99,12 @@ class DiffPair:
 # finger of the left half has a B finger at its mirror place. Each pair net runs on an
 # inner track over one half and an outer track over the other, the order of the two
 # tracks mirrored about the centre. At the centre the A net steps between its tracks on
-# Metal3 and the B net crosses over it on Metal4. Each tail finger has its own gate
-# piece, joined by the level above, so that no clock track runs beside the input tracks.
+# Metal3 and the B net crosses over it on Metal4.
+#
+# The tail fingers sit in a row of their own beyond the outer gate-side shield, centred
+# on the pair and mirrored like it, with their drains and sources facing the pair and
+# the gate track on the far side. TAIL leaves the pair between its two middle fingers,
+# whose facing sources are bridged, and runs up the centre on Metal5 to the tail row.
 
 TRACK_GAP   = 0.35   # pads and diffusion to the nearest track centre
 PAIR_PITCH  = 0.50   # track pitch
@@ -108,6 +112,7 @@ DIFF_CLEAR  = 0.40   # diffusion to the ring's inner edge
 WIRE_CLEAR  = 0.20   # outermost track edge to the ring's inner edge
 HOP         = 0.50   # centre to each Via3 of the B net's crossing
 SHIELD_CUT  = 0.35   # centre to each end of the cut middle shield
+OUTER_LEVEL = 3      # gate-side level of the whole outer shield
 
 
 def mirrored_order(units: int) -> list[str]:
@@ -132,6 +137,12 @@ def mirrored_order(units: int) -> list[str]:
     return list(min(found)[1])
 
 
+def mirrored(units: list[Unit]) -> list[Unit]:
+    """A row whose right half is drawn as the mirror of its left half."""
+    half = len(units) // 2
+    return units[:half] + [wires.flipped(unit) for unit in units[half:]]
+
+
 @dataclass
 class MirroredPair(DiffPair):
     """Pair with mirrored halves and tracks of equal length and neighbours on each side."""
@@ -146,16 +157,22 @@ class MirroredPair(DiffPair):
         mirrored_order(self.units)
 
     def order(self) -> list[str]:
-        core = ["DUM"] + mirrored_order(self.units) + ["DUM"]
-        if not self.tailed:
-            return core
-        tail = ["T"] * (self.tail_units // 2)
-        return tail + core + tail
+        """The pair row; the tail fingers have a row of their own."""
+        return ["DUM"] + mirrored_order(self.units) + ["DUM"]
 
     def row_units(self) -> list[Unit]:
-        units = super().row_units()
-        half = len(units) // 2
-        return units[:half] + [wires.flipped(unit) for unit in units[half:]]
+        return mirrored(super().row_units())
+
+    def tail_row_units(self) -> list[Unit]:
+        tail = Dev(self.kind, self.tail_w, self.tail_l)
+        return mirrored([Unit(tail, f"xt{k}", "TAIL", self.gate, self.supply)
+                         for k in range(self.tail_units)])
+
+    def spice_params(self) -> dict:
+        params = super().spice_params()
+        if self.tailed:
+            params["order"] += ", tail row " + " ".join(["T"] * self.tail_units)
+        return params
 
     # ---- Levels --------------------------------------------------------------
 
@@ -167,16 +184,14 @@ class MirroredPair(DiffPair):
             if net == "TAIL":
                 return 1
             return 2 if net == ("DP" if left else "DN") else 3
-        if net == self.gate:
-            return 0
         if net == self.supply:
-            return 1
-        return 1 if net == ("INP" if left else "INN") else 3
+            return 0
+        return 0 if net == ("INP" if left else "INN") else 2
 
     @staticmethod
     def crossing(side: str) -> tuple[int, int]:
         """Inner and outer level of the pair nets on one side."""
-        return (2, 3) if side == "b" else (1, 3)
+        return (2, 3) if side == "b" else (0, 2)
 
     def cell(self) -> Cell:
         cell = Cell(self.name)
@@ -184,7 +199,7 @@ class MirroredPair(DiffPair):
         self.tracks, self.exits = {}, {}
         a_net, b_net = {"b": "DP", "t": "INP"}, {"b": "DN", "t": "INN"}
 
-        # row
+        # pair row
         placed = wires.place_row(cell, self.row_units(), 0.0, 0.0)
         diff = Rect(placed[0].diff.x0, min(p.diff.y0 for p in placed),
                     placed[-1].diff.x1, max(p.diff.y1 for p in placed))
@@ -197,10 +212,24 @@ class MirroredPair(DiffPair):
                 return magic.snap(floor - TRACK_GAP - level * PAIR_PITCH)
             return magic.snap(ceiling + TRACK_GAP + level * PAIR_PITCH)
 
+        # tail row: its supply track nearest, TAIL next, then the pair's outer shield
+        outer = height("t", OUTER_LEVEL)
+        top = outer
+        if self.tailed:
+            units = self.tail_row_units()
+            x0 = magic.snap(centre - wires.span(units) / 2)
+            trial = wires.place_row(Cell("plan"), units, x0, 0.0)
+            tail_floor = magic.snap(outer + TRACK_GAP + 2 * PAIR_PITCH)
+            tail_row = wires.place_row(cell, units, x0,
+                                       magic.snap(tail_floor - min(p.floor() for p in trial)))
+            tail_height = {"supply": magic.snap(tail_floor - TRACK_GAP),
+                           "TAIL": magic.snap(tail_floor - TRACK_GAP - PAIR_PITCH),
+                           "gate": magic.snap(max(p.ceiling() for p in tail_row) + TRACK_GAP)}
+            top = tail_height["gate"]
+
         # ring around the diffusion and the outermost tracks
-        outermost = 4
         inner = Rect(diff.x0 - DIFF_CLEAR, height("b", 3) - TRACK_W / 2 - WIRE_CLEAR,
-                     diff.x1 + DIFF_CLEAR, height("t", outermost) + TRACK_W / 2 + WIRE_CLEAR)
+                     diff.x1 + DIFF_CLEAR, top + TRACK_W / 2 + WIRE_CLEAR)
         self.ring = guardring.ring(cell, inner, "ntap" if self.kind == "p" else "ptap",
                                    supply, clear=0.0)
         tie = {True: guardring.centre_x(self.ring, "left"),
@@ -224,7 +253,7 @@ class MirroredPair(DiffPair):
             reach[(side, high, a_net[side], False)] = [centre - TRACK_W / 2 + wires.VIA_END]
             reach[(side, high, b_net[side], True)] = [centre - HOP]
             reach[(side, low, b_net[side], False)] = [centre + HOP]
-        for key in (("b", 0), ("t", 1)):
+        for key in (("b", 0), ("t", 0)):
             for left in (True, False):
                 reach[key + (supply, left)] = [tie[left]]
 
@@ -232,11 +261,7 @@ class MirroredPair(DiffPair):
         for key, members in groups.items():
             points = [magic.snap(unit.pad(terminal).cx) for unit, terminal in members]
             points += reach.get(key, [])
-            x0, x1 = min(points) - wires.VIA_END, max(points) + wires.VIA_END
-            if x1 - x0 < wires.MIN_LINE:
-                middle = (x0 + x1) / 2
-                x0, x1 = middle - wires.MIN_LINE / 2, middle + wires.MIN_LINE / 2
-            spans[key] = [magic.snap(x0), magic.snap(x1)]
+            spans[key] = self.span(points)
 
         # the B net's tracks grow at their outer ends to the A net's track length; the A
         # net's step and the B net's Metal4 crossing are left out of both
@@ -263,15 +288,14 @@ class MirroredPair(DiffPair):
                 guardring.via_to_ring(cell, self.ring, "left" if left else "right", y)
 
         # gate-side shields: cut at the centre between the input tracks, whole outside
-        middle = height("t", 2)
+        middle = height("t", 1)
         for left, x0, x1 in ((True, tie[True], centre - SHIELD_CUT),
                              (False, centre + SHIELD_CUT, tie[False])):
-            self.tracks[("t", 2, supply, left)] = wires.hline(cell, "metal3", middle, x0, x1)
+            self.tracks[("t", 1, supply, left)] = wires.hline(cell, "metal3", middle, x0, x1)
             guardring.via_to_ring(cell, self.ring, "left" if left else "right", middle)
-        outer = height("t", outermost)
         self.shield_y = outer
-        self.tracks[("t", outermost, supply, None)] = wires.hline(cell, "metal3", outer,
-                                                                   tie[True], tie[False])
+        self.tracks[("t", OUTER_LEVEL, supply, None)] = wires.hline(cell, "metal3", outer,
+                                                                     tie[True], tie[False])
         for side_name in ("left", "right"):
             guardring.via_to_ring(cell, self.ring, side_name, outer)
 
@@ -289,8 +313,10 @@ class MirroredPair(DiffPair):
             wires.hline(cell, "metal4", y_low, centre - HOP - TRACK_W / 2,
                         centre + HOP + wires.VIA_END)
 
-        # ports: each pair net on its outer track, the tail on its track, the tail gate on
-        # both of its pieces
+        if self.tailed:
+            self.draw_tail(cell, placed, centre, tail_row, tail_height, tie)
+
+        # ports: each pair net on its outer track, the tail on its track
         for side in ("b", "t"):
             _, high = self.crossing(side)
             a_rect = self.tracks[(side, high, a_net[side], False)]
@@ -302,12 +328,60 @@ class MirroredPair(DiffPair):
                 cell.label(net, "metal3", magic.centred(x_port, rect.cy, 0.1, 0.1))
         tail = self.tracks[("b", 1, "TAIL", None)]
         cell.label("TAIL", "metal3", magic.centred(tail.cx, tail.cy, 0.1, 0.1))
-        if self.tailed:
-            for left in (True, False):
-                rect = self.tracks[("t", 0, self.gate, left)]
-                self.exits[(self.gate, left)] = (rect.cx, rect.cy)
-                cell.label(self.gate, "metal3", magic.centred(rect.cx, rect.cy, 0.1, 0.1))
         return cell
+
+    @staticmethod
+    def span(points: list[float]) -> list[float]:
+        x0, x1 = min(points) - wires.VIA_END, max(points) + wires.VIA_END
+        if x1 - x0 < wires.MIN_LINE:
+            middle = (x0 + x1) / 2
+            x0, x1 = middle - wires.MIN_LINE / 2, middle + wires.MIN_LINE / 2
+        return [magic.snap(x0), magic.snap(x1)]
+
+    def draw_tail(self, cell: Cell, placed: list, centre: float, tail_row: list,
+                  heights: dict, tie: dict) -> None:
+        """Tracks of the tail row, TAIL up from the pair's centre and the gate's exits."""
+        supply = self.supply
+
+        # tail tracks
+        for key, name in ((("tail_b", 0, supply, None), "supply"),
+                          (("tail_b", 1, "TAIL", None), "TAIL"),
+                          (("tail_t", 0, self.gate, None), "gate")):
+            net = key[2]
+            y = heights[name]
+            members = [(unit, terminal) for unit in tail_row for terminal in "DSG"
+                       if unit.net(terminal) == net]
+            points = [magic.snap(unit.pad(terminal).cx) for unit, terminal in members]
+            if net == supply:
+                points += [tie[True], tie[False]]
+            if net == "TAIL":
+                points.append(centre)
+            for unit, terminal in members:
+                wires.strip(cell, unit, terminal, y)
+            self.tracks[key] = wires.hline(cell, "metal3", y, *self.span(points))
+            if net == supply:
+                for side_name in ("left", "right"):
+                    guardring.via_to_ring(cell, self.ring, side_name, y)
+
+        # TAIL from the bridged sources of the two middle fingers, up the centre
+        half = len(placed) // 2
+        left, right = placed[half - 1], placed[half]
+        if left.net("S") != "TAIL" or right.net("D") != "TAIL":
+            raise ValueError("the middle fingers of a mirrored pair do not face on TAIL")
+        one, two = left.pad("S"), right.pad("D")
+        bridge = Rect(one.x0, min(one.y0, two.y0), two.x1, max(one.y1, two.y1))
+        cell.paint("metal2", bridge)
+        wires.stack(cell, "metal2", "metal5", centre, bridge.cy)
+        wires.stack(cell, "metal3", "metal5", centre, heights["TAIL"], upright=False)
+        wires.vline(cell, "metal5", centre, bridge.cy - wires.VIA_END,
+                    heights["TAIL"] + wires.VIA_END)
+
+        # the gate leaves at both ends of its track
+        gate = self.tracks[("tail_t", 0, self.gate, None)]
+        for left_end in (True, False):
+            x = gate.x0 + wires.VIA_END if left_end else gate.x1 - wires.VIA_END
+            self.exits[(self.gate, left_end)] = (x, gate.cy)
+        cell.label(self.gate, "metal3", magic.centred(gate.cx, gate.cy, 0.1, 0.1))
 
 
 # ---- Instances ---------------------------------------------------------------
