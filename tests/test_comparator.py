@@ -6,10 +6,12 @@ import re
 import shutil
 from collections import Counter
 
+import klayout.db as db
 import pytest
 
 from phoslice.cells import comparator
 from phoslice.cells.grpdrv import X_RANGE
+from phoslice.layout import magic
 from phoslice.layout.row import probe
 
 
@@ -122,10 +124,41 @@ def test_dp_and_dn_wiring_is_mirrored(drawn):
 
 # ---- Frame and ports ---------------------------------------------------------
 
-def test_comparator_fits_the_column(drawn):
+def outline(cell, folder):
+    """Layout and bounding box of every shape of a cell and its subcells, from its GDS."""
+    gds = magic.run(cell, folder)
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell(cell.name).dbbox()
+
+
+@pytest.fixture(scope="module")
+def built(drawn, tmp_path_factory):
     layout, cell = drawn
-    width, height = layout.size
-    assert width <= X_RANGE[1] - X_RANGE[0] + 1e-9
+    return outline(cell, tmp_path_factory.mktemp("comparator"))
+
+
+def inside_column(box) -> bool:
+    return X_RANGE[0] - 1e-6 <= box.left and box.right <= X_RANGE[1] + 1e-6
+
+
+def test_comparator_fits_the_column(built):
+    layout, box = built
+    assert inside_column(box), f"comparator spans x {box.left:.3f} .. {box.right:.3f} um"
+
+
+def test_comp_input_fits_the_column(built, tmp_path_factory):
+    _, box = outline(comparator.comp_input().cell(), tmp_path_factory.mktemp("comp_input"))
+    assert box.width() <= X_RANGE[1] - X_RANGE[0] + 1e-6, f"comp_input is {box.width():.3f} um wide"
+
+    # as placed in the comparator
+    layout, _ = built
+    top = layout.cell("comparator")
+    placed = [instance.dbbox() for instance in top.each_inst()
+              if instance.cell.name == "comp_input"]
+    assert len(placed) == 1
+    assert inside_column(placed[0]), (f"comp_input spans x {placed[0].left:.3f} .. "
+                                      f"{placed[0].right:.3f} um in the comparator")
 
 
 def test_comparator_labels_every_port(drawn):
