@@ -70,6 +70,7 @@ let e_dec = 0
 let kick = 0
 let left = 0
 let wrong = 0
+let valid_reset = 0
 let wrong_meta = 0
 let k = 0
 while k < 4
@@ -82,6 +83,7 @@ while k < 4
   meas tran v_hi max v(inp) from=3n to=33n
   meas tran v_end find v(inp) at=37.5n
   meas tran q_vdd integ i(Vdd) from=2.5n to=37.5n
+  meas tran v_valid find v(valid) at=37.5n
   let t = t_valid - 3.025e-9
   if k < 2
     let t_dec = max(t_dec, t)
@@ -92,6 +94,7 @@ while k < 4
   let pre = 0.3 + dv
   let kick = max(kick, max(abs(v_lo - pre), abs(v_hi - pre)))
   let left = max(left, abs(v_end - pre))
+  let valid_reset = max(valid_reset, v_valid)
   if (out > half) ne (inputs[k] > 0)
     if k < 2
       let wrong = wrong + 1
@@ -113,6 +116,7 @@ echo "e_dec_fj = $&e_dec_fj"
 echo "kick_fc = $&kick_fc"
 echo "kick_left_fc = $&kick_left_fc"
 echo "wrong_decisions = $&wrong"
+echo "valid_reset_v = $&valid_reset"
 echo "wrong_metastable = $&wrong_meta"
 
 * power-down after one decision: VDD and VCMP current
