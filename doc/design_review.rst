@@ -18,7 +18,7 @@ The plan revised after the built primitives were measured was read once more
 on a clean clone (FR1 to FR5). Building the sampler and the group drivers gave S1 to
 S4, and the capacitor array at the slice's width A1 to A4. The change of the slice's
 floor plan that A4 asks for was read by one reviewer with the requirements and the plan
-(A5 to A7). No limit was eased in any round.
+(A5 to A7). Building the comparator gave K1 to K8. No limit was eased in any round.
 
 Severity is given in three grades:
 
@@ -114,8 +114,10 @@ covers each, are listed in the table below.
      - medium
      - comp_input is a cell of its own, biased statically by the noise deck. The
        comparator reference is its own port VCMP, where trnoise sits.
-     - Not built yet: unbuilt:cell:comparator, unbuilt:noise:trnoise,
-       slice:spec:noise.
+     - Bench noise at every corner: 0.228 to 0.414 mV (ff_hot), row noise, and
+       0.316 mV at tt against 1.46 times the hand estimate, row noise_hand
+       (doc/comparator.md section 3). Bench comp_trnoise at tt, rows trnoise_rms and
+       trnoise_scurve (doc/comparator.md section 8).
    * - DR9
      - An lv follower (W 1 um, L 0.5 um) needs a 1.56 V gate at ss_cold for code 255,
        above VDD.
@@ -154,8 +156,12 @@ covers each, are listed in the table below.
      - Offset trim, as DR14. The linearity command carries each sample's residual
        offset.
      - Bench prim_pair on comp_pair, 20 samples: offset sigma 9.08 mV at tt, 8.53 mV
-       at ss_cold, 11.4 mV at ff_hot (doc/primitives.md). The case holds:
-       unbuilt:cell:comparator, slice:spec:carry_codes.
+       at ss_cold, 11.4 mV at ff_hot (doc/primitives.md). Bench comp_offset on the
+       comparator, 40 samples: sigma 5.35, 3.77 and 7.48 mV untrimmed and 0.22, 0.11
+       and 0.26 mV after trim at tt, ss_cold and ff_hot, rows comp_offset and
+       comp_trim_range; each sample's residual in doc/comparator_offset.csv
+       (doc/comparator.md section 5). The linearity command is not built:
+       slice:spec:carry_codes.
    * - C4
      - The reset at DONE drives floating top plates below VSS: after B7 of code 255
        every group goes from VREF to VSS before the top plates are tied to VCM.
@@ -194,7 +200,9 @@ covers each, are listed in the table below.
        old decision or runs into the time-out.
      - high
      - VALID is the xor of the raw StrongARM outputs, before the latch.
-     - Not built yet: unbuilt:cell:comparator, unbuilt:fsm:sar.
+     - Bench comp_timing at every corner: VALID at most 0.28 mV 4.5 ns into the reset
+       after each of four decisions, row comp_valid_reset (doc/comparator.md section
+       6). The FSM that reads it is not built: unbuilt:fsm:sar.
    * - DR12
      - tail_min can't fail t_conv while the time-out is inside the budget, and the
        static noise falls with the smaller tail.
@@ -220,7 +228,9 @@ covers each, are listed in the table below.
      - high
      - Offset trim on the integration nodes, set by the FSM at every enable. Sigma
        after trim at most 1.3 mV.
-     - Not built yet: unbuilt:cell:comparator.
+     - Bench comp_offset, 40 samples at tt, ss_cold and ff_hot: 0.22, 0.11 and
+       0.26 mV after trim, row comp_offset; bench comp_trim at every corner: step
+       0.34 to 0.95 mV, row comp_trim_step (doc/comparator.md sections 4 and 5).
 
 3. Findings on the built flow
 -----------------------------
@@ -515,3 +525,95 @@ TopMetal2 lane. That does not occur: those units sit in the flank's columns and 
 on TopMetal1 (tests/test_mim_array.py,
 test_each_top_plate_joins_on_topmetal1_within_each_half). The eight VCM switches
 already share one control line (ctlbuf_4, doc/drivers.md section 7).
+
+6. Findings on the comparator
+-----------------------------
+
+Building the comparator and running its testbenches on the extracted netlists gave the
+findings listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - With 0.13 um trim varactors the extracted comparator trimmed +6.3 and -7.4 mV at
+       tt, a sixth of the schematic's range, and less than 4 sigma of the untrimmed
+       offset. The kit's post-layout model halves a short PMOS's switched charge, and
+       the bank's wiring put 64 fF on each integration node.
+     - high
+     - Varactors of 0.26 um (0.24 fF switched) and a bank of six columns with 39 fF of
+       wiring.
+     - Bench comp_trim at every corner, row comp_trim_step; bench comp_offset, row
+       comp_trim_range (doc/comparator.md sections 4 and 5).
+   * - K2
+     - Every comparator run starts from an operating point that leaves the SR latch at
+       its metastable midpoint. Its late fall couples into QP and QN through the
+       extracted wiring, and decisions alternated over about 2 mV below the trip point
+       at ff_hot and ff_cold, one of them wrong at 0.5 LSB.
+     - medium
+     - Every comparator testbench sets OUTP and OUTN by an initial condition. The
+       convert deck must do the same.
+     - Bench comp_timing, row comp_wrong at every corner; the convert deck is not
+       built: unbuilt:fsm:sar.
+   * - K3
+     - ngspice's trnoise gives another sequence at every run under a fixed seed, so a
+       gate on the S-curve would change from run to run. ngspice 45 stops with
+       "timestep too small" where a step of the source falls on another source's
+       breakpoint.
+     - medium
+     - The noise source is trrandom, a Gaussian draw held for one clock period, which
+       repeats, stepping 0.5 ns before each period.
+     - tests/test_trnoise.py; bench comp_trnoise, rows trnoise_rms and
+       trnoise_scurve.
+   * - K4
+     - With INP on a floating 1.77 pF top plate the trip point lies 3.0 to 6.5 mV
+       below the trip point with ideal sources, from 7.7 to 15.2 fC of kickback. A
+       trim taken with TOP0 held at VCM, as the plan has it, leaves that offset in
+       every conversion, and it changes with the joined capacitance from step to step.
+       A behavioural check run outside the repository gave no missing code for 5.8 fC
+       of effective kickback with the trim taken on the joined, floating array, and
+       108 missing codes at twice that charge.
+     - high
+     - The FSM takes the trim with the array joined and the VCM switches open. This
+       changes the plan's trim procedure, so it gets its reviewer before the FSM is
+       built.
+     - Bench comp_timing (doc/comparator.md section 6); not built:
+       unbuilt:fsm:sar, slice:spec:carry_codes.
+   * - K5
+     - The comparator draws 265 to 449 fJ a decision (348 fJ at tt), against the
+       plan's 120 fJ at 1.32 V: 4.9 pJ a conversion at tt with 14 decisions. Each
+       integration node carries about 100 fF and swings to VDD in every decision.
+     - high
+     - Open. A complementary trim (the DN bank on the inverted code) needs half the
+       varactors a node at half the size for the same step and range; a compact bank
+       cuts the 39 fF of wiring; a smaller pair, with the noise margin it has (at most
+       0.41 mV against 1 mV), cuts the drains.
+     - Bench comp_timing (doc/comparator.md section 6); slice:spec:energy.
+   * - K6
+     - comp_input with its four-finger tail in the pair's row was 22.18 um wide in
+       NWell, over the slice's 19.5 um column, and the column test compared the
+       cell's nominal size, so it could not fail.
+     - medium
+     - The tail has a row of its own. The column tests read the bounding box of the
+       GDS that Magic writes, for comp_input and the comparator.
+     - tests/test_comparator.py, test_comparator_fits_the_column and
+       test_comp_input_fits_the_column.
+   * - K7
+     - With the off PMOS at 0.2 um the power-down current was 9.97 nA at ff_hot on
+       the extracted netlist, 0.3 % inside the comparator's 10 nA.
+     - medium
+     - The tail at 0.26 um and the SR latch, VALID and PD inverter PMOS at 0.4 um:
+       8.09 nA.
+     - Bench comp_timing, row comp_pd at every corner (doc/comparator.md section 7).
+   * - K8
+     - The S-curve fit started at a mean of 0 mV stayed there, since Nelder-Mead's
+       first simplex moves a zero coordinate by 0.00025 only.
+     - medium
+     - The first simplex spans the levels.
+     - tests/test_trnoise.py, test_fit_leaves_a_start_at_zero.
