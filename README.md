@@ -63,9 +63,9 @@ The folders are listed below.
 | phoslice/cells | cells of the slice: the assembled DAC (capdac), sampler, group drivers (grpdrv), VCM switches, control buffers, comparator and its input pair (comp_input) |
 | phoslice/model | behavioural model of the reference's redundant JS search |
 | phoslice/checks | own layout checks (dummy units, guard-ring closure) |
-| phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating, switch charge of every step), the control sequence of a conversion and the generator of the assembled DAC's testbenches |
+| phoslice/bench | own measurement commands (net wiring capacitance, group weights of the array, device terminal voltages against the lv rating, switch charge of every step, the comparator's S-curve fit and offset table), the control sequence of a conversion, the generator of the assembled DAC's testbenches and the comparator's noise source and S-curve testbench |
 | templates | Jinja2 SPICE templates of every cell |
-| benches | ngspice testbenches in signoff's form; capdac_*.sp are written by `python3 -m phoslice.bench.decks` |
+| benches | ngspice testbenches in signoff's form; capdac_*.sp are written by `python3 -m phoslice.bench.decks`, comp_trnoise.sp by `python3 -m phoslice.bench.trnoise deck` from doc/comparator_noise.csv |
 | signoff | slice.toml, slice.limits.toml (locked copy), pending |
 | doc | review table (design_review.rst), cell reports, model reports |
 | tests | pytest; cases/ (own inputs), faults/ (deliberate-bug patches) |
