@@ -146,7 +146,8 @@ def test_deck_prints_the_levels_it_applies():
     import re
     text = trnoise.deck(0.4)
     first, step = map(float, re.search(r"let lv = (\S+) \+ k \* (\S+)", text).groups())
-    applied = [float(v) * 1000 for v in re.findall(r"\{vcm([+-][\d.]+)\}", text)]
+    applied = [float(v) * 1000 for t, v in re.findall(r"^\+ ([\d.]+)n (\S+)$", text, re.M)
+               if float(t) >= trnoise.PERIOD_NS]
     printed = [first + k * step for k in range(len(trnoise.levels(0.4)))]
     assert printed == pytest.approx(trnoise.levels(0.4), abs=1e-4)
     assert sorted(set(round(v, 4) for v in applied)) == pytest.approx(printed, abs=1e-3)

@@ -195,6 +195,35 @@ into DP and DN, which the reset switches hold at VSS), then the PD and clock gat
 QPB and QNB inverters and the SR latch and VALID gates at 0.5 to 1.3 nA each (schematic,
 device currents read at ff_hot after power-down).
 
+## 8. Noise source
+
+The convert deck carries the comparator's noise as a source in series with VCMP, made
+by `phoslice.bench.trnoise` from vn_rms_mv of the noise run. It is ngspice's trrandom,
+a Gaussian draw of vn_rms_mv rms held for one 10 ns clock period (section 9 gives why it
+is not trnoise). doc/comparator_noise.csv holds vn_rms_mv of every corner and is written
+by `python3 -m phoslice.bench.trnoise table` from `signoff sim signoff/slice.toml noise`.
+
+Bench comp_trnoise, generated from the table's tt figure by
+`python3 -m phoslice.bench.trnoise deck`, first finds the trip point without noise,
+then applies the source and holds INP at 11 levels from -2.5 to +2.5 vn_rms_mv about
+that point, 40 decisions a level. `python3 -m phoslice.bench.scurve` fits a cumulative
+normal to the 440 decisions by maximum likelihood. The row trnoise_rms holds the rms of
+the source over the run within 10 % of vn_rms_mv, and the row trnoise_scurve the
+S-curve's sigma within 20 %. The results of `signoff sim signoff/slice.toml
+comp_trnoise` at tt are given in the table below.
+
+| figure | value |
+|---|---|
+| vn_rms_mv (table, tt) | 0.316 mV |
+| trip point without noise | -1.62 mV |
+| rms of the source over 440 draws | 0.309 mV, ratio 0.979 |
+| S-curve sigma | 0.303 mV, ratio 0.957 |
+| S-curve mean from the trip point | -0.002 mV |
+
+The decisions high at each level, from -0.79 to +0.79 mV in steps of 0.158 mV, were 0,
+0, 1, 9, 14, 21, 25, 33, 40, 38 and 40 of 40. The comparator itself is simulated without
+noise here, so the S-curve checks that the source reaches the decision as sized.
+
 ## 9. Attempts and findings
 
 The first trim used 0.13 um varactors, sized on the schematic, where the trim step was
