@@ -159,3 +159,21 @@ def test_fit_leaves_a_start_at_zero():
     highs = [0, 0, 2, 9, 14, 21, 25, 33, 40, 38, 40]
     mean, sigma = scurve.fit([(lv, h, 40) for lv, h in zip(levels, highs)])
     assert mean == pytest.approx(-0.0089, abs=0.0005) and sigma == pytest.approx(0.4400, abs=5e-4)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_CORNER"])
+def test_scurve_without_its_run_fails(monkeypatch, tmp_path, missing):
+    (tmp_path / "run.log").write_text(log([(-0.5, 3, 40)] * 5 + [(0.5, 37, 40)] * 5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv(missing)
+    assert scurve.main() == 1
+
+
+def test_scurve_prints_its_figures(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.log").write_text(log(counts(0.0, 0.3, np.linspace(-0.75, 0.75, 11), 40)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.chdir(ROOT)
+    assert scurve.main() == 0
+    assert "scurve_ratio = " in capsys.readouterr().out

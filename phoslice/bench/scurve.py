@@ -76,9 +76,9 @@ def fit(points) -> tuple[float, float]:
 
 
 def main(argv=None) -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
         points, rms = read_log((folder / "run.log").read_text())
         mean, sigma = fit(points)
         vn = trnoise.read_table()[corner]

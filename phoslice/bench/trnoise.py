@@ -17,8 +17,9 @@ from pathlib import Path
 # until DELAY_NS, and steps half a nanosecond before each period, inside the reset
 # phase: ngspice 45 stops with "timestep too small" where a step of the source falls on
 # a breakpoint of another source (seen at 400 ns, where an INP level changed).
-HOLD_NS   = 10.0
-DELAY_NS  = 9.5
+PERIOD_NS = 10.0
+HOLD_NS   = PERIOD_NS
+DELAY_NS  = PERIOD_NS - 0.5
 ROW       = "noise"
 TABLE     = Path("doc/comparator_noise.csv")
 COLUMNS   = ("corner", "vn_rms_mv", "hold_ns")
@@ -106,7 +107,6 @@ def read_table(path=TABLE) -> dict[str, float]:
 DECK      = Path("benches/comp_trnoise.sp")
 COMMAND   = "python3 -m phoslice.bench.trnoise deck"
 CYCLES    = 40
-PERIOD_NS = 10.0
 SPAN      = 2.5
 
 

@@ -33,8 +33,8 @@ testbench can bias them statically. The devices are listed in the table below.
 | latch | PMOS and NMOS | 0.5, 0.13 | cross-coupled latch |
 | reset | NMOS | 0.3, 0.13 | DP, DN, QP and QN to VSS on CKB |
 | clock | NMOS and PMOS | 1.0, 0.13 | CKB = NAND(CLK, not PD) |
-| SR latch, VALID | NMOS 0.3, 0.13 / PMOS 0.6, 0.4 | | decision hold and VALID |
-| inverters | NMOS 0.15 / PMOS 0.3, 0.13 | | QPB, QNB and the PD inverter (PMOS 0.4 long) |
+| SR latch, VALID | NMOS and PMOS | 0.3, 0.13 and 0.6, 0.4 | decision hold and VALID |
+| inverters | NMOS and PMOS | 0.15, 0.13 and 0.3, 0.13 | QPB, QNB and the PD inverter (its PMOS 0.4 long) |
 | trim varactors | PMOS | 0.15 x 127 a side, 0.26 | offset trim on DP and DN |
 
 The trim is a bank of 127 PMOS varactors on each integration node. On the DP side a
