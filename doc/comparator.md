@@ -60,7 +60,7 @@ inverter) are longer than minimum. At ff_hot an off lv PMOS leaks 4.3 nA/um at
 Every figure comes from the extracted netlists (Magic, parasitics "c") of comp_input and
 comparator, run with `signoff sim signoff/slice.toml BENCH` at the corners named in each
 section. The testbenches are in benches/. Each starts the SR latch with OUTP low by an
-initial condition (section 8).
+initial condition (section 9).
 
 ## 3. Noise
 
