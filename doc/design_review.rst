@@ -130,7 +130,8 @@ covers each, are listed in the table below.
      - medium
      - Each step's offset is taken from a transient of the extracted slice and added
        to that step's residue in the linearity loop. Redundancy covers the changes
-       from step to step, so no dummy switches are planned.
+       up to R5/B5; the change from R6/B6 to R7/B7, 3.53 mV on TOP0 at tt, appears as
+       DNL and is open against slice:spec:lin_yield (doc/capdac.md section 12).
      - Bench prim_switch on nsw_sp7, 50 ps gate edge onto 0.1 pF at 0.3 V: -1.35 fC
        at tt, -1.54 fC at ff_hot (doc/primitives.md). Bench capdac_charge on the
        extracted capdac at tt, ss_cold and ff_hot (doc/capdac.md section 12, table
@@ -572,17 +573,19 @@ findings listed in the table below.
      - tests/test_trnoise.py; bench comp_trnoise, rows trnoise_rms and
        trnoise_scurve.
    * - K4
-     - With INP on a floating 1.77 pF top plate the trip point lies 3.0 to 6.5 mV
-       below the trip point with ideal sources, from 7.7 to 15.2 fC of kickback. A
-       trim taken with TOP0 held at VCM, as the plan has it, leaves that offset in
-       every conversion, and it changes with the joined capacitance from step to step.
-       A behavioural check run outside the repository gave no missing code for 5.8 fC
-       of effective kickback with the trim taken on the joined, floating array, and
-       108 missing codes at twice that charge.
+     - With a floating 1.77 pF the trip point lies about 3 mV below that with ideal
+       sources at tt (doc/comparator.md sections 6 and 8); on a smaller floating
+       capacitance it lies further below. A trim taken with TOP0 held at VCM, as the
+       plan has it, leaves that offset in every conversion, and it changes with the
+       joined capacitance from step to step. A behavioural check run outside the
+       repository gave no missing code for 5.8 fC of effective kickback with the trim
+       taken on the joined, floating array, and 108 missing codes at twice that charge;
+       it counted missing codes and code error only, not DNL.
      - high
-     - The FSM takes the trim with the array joined and the VCM switches open. This
-       changes the plan's trim procedure, so it gets its reviewer before the FSM is
-       built.
+     - Open. The FSM takes the trim with the array joined and the VCM switches open.
+       This changes the plan's trim procedure, so it gets its reviewer before the FSM
+       is built. The trim taken on the joined array removes the offset at R7 and B7
+       only; the change from R6/B6 stands against slice:spec:lin_yield.
      - Bench comp_timing (doc/comparator.md section 6); not built:
        unbuilt:fsm:sar, slice:spec:carry_codes.
    * - K5

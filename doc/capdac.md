@@ -478,9 +478,13 @@ also reads the top plates' whole capacitance, from a 50 mV step of VCM in the re
 state with every switch closed, and their capacitance to the bottom plates, from the
 step of the held VIN line between the first two codes. Their ratio is 1.127 at tt, 1.117
 at ss_cold and 1.141 at ff_hot (1.02 to 1.03 on the schematic), and it scales TOP0's
-offset after B7 to the input in the last row of the table. The switches thus shift
-every code alike by 1.0 to 1.9 LSB once every section has joined. TOP0's offset in mV
-is exact at every step, and it is what the linearity command adds to each residue.
+offset after B7 to the input in the last row of the table. The offset changes from
+step to step (11.63, 8.42 and 4.89 mV over R5/B5, R6/B6 and R7/B7 at tt). B6 alone sets
+every transition 4k+2, so the change from R6/B6 to R7/B7 appears as DNL, beyond the
+0.6 LSB bar: TOP0 falls by 3.53, 2.86 and 4.29 mV from B6 to B7 at tt, ss_cold and
+ff_hot, 0.90, 0.73 and 1.10 LSB of VREF/256 before the scaling to the input. TOP0's
+offset in mV is exact at every step, and it is what the linearity command adds to each
+residue.
 
 The path of code 192 gives the same figures within 0.0092 LSB (ff_hot, B0) at every
 step and corner, which is below 0.05 LSB. With the bottom plates held, though, the top
