@@ -129,9 +129,9 @@ covers each, are listed in the table below.
        linearity equation (bottom-plate terms only) does not see.
      - medium
      - Each step's offset is taken from a transient of the extracted slice and added
-       to that step's residue in the linearity loop. Redundancy covers the changes
-       up to R5/B5; the change from R6/B6 to R7/B7, 3.53 mV on TOP0 at tt, appears as
-       DNL and is open against slice:spec:lin_yield (doc/capdac.md section 12).
+       to that step's residue in the linearity loop. Redundancy does not cover the
+       change from R6/B6 to R7/B7: it appears as DNL and is open against
+       slice:spec:lin_yield (doc/capdac.md section 12).
      - Bench prim_switch on nsw_sp7, 50 ps gate edge onto 0.1 pF at 0.3 V: -1.35 fC
        at tt, -1.54 fC at ff_hot (doc/primitives.md). Bench capdac_charge on the
        extracted capdac at tt, ss_cold and ff_hot (doc/capdac.md section 12, table

@@ -166,18 +166,19 @@ Every decision at 0.5 LSB was right, and VALID fell in every reset (0.28 mV at m
 At 0.01 LSB one decision of two was wrong at ss_hot and at ss_cold, which is within the
 bisection's step and the noise.
 
-With a floating 1.77 pF the trip point lies about 3 mV below that with ideal sources
-at tt (-4.72 mV here against -1.62 mV in section 8), because the kickback lifts INP
-during integration; on a smaller floating capacitance it lies further below. The
-column trip mV of the table holds trip points, not shifts. The trim removes the offset
-on 1.77 pF only if it is taken with the top plate floating on the joined array, as in a
-conversion. A behavioural check run outside the repository (the charge of each step as
-an offset Q/C_joined in the model's conversion) gave a code error of -1 to 0 LSB and no
-missing code for 5.8 fC of effective kickback with the trim taken so, against 108
+With a floating 1.77 pF the trip point lies about 3 mV below that with ideal sources at
+tt (-4.72 mV here against -1.62 mV in section 8), because the kickback lifts INP during
+integration; on a smaller floating capacitance it lies further below, since the same
+kickback charge divides by less capacitance. No bench here measures it below 1.77 pF.
+The column trip mV of the table holds trip points, not shifts. The trim removes the
+offset on 1.77 pF only if it is taken with the top plate floating on the joined array,
+as in a conversion. A behavioural check run outside the repository (the charge of each
+step as an offset Q/C_joined in the model's conversion) gave a code error of -1 to 0 LSB
+and no missing code for 5.8 fC of effective kickback with the trim taken so, against 108
 missing codes at twice that charge. That check counted missing codes and code error
-only, not DNL. The trim, taken on the joined array, leaves the change of the offset
-from R6/B6 to R7/B7, and B6 alone sets every transition 4k+2, so that change appears as
-DNL (slice:spec:lin_yield).
+only, not DNL. The trim, taken on the joined array, leaves the change of the offset from
+R6/B6 to R7/B7, and B6 alone sets every transition 4k+2, so that change appears as DNL
+(slice:spec:lin_yield).
 
 The energy is 265 to 449 fJ a decision, against the plan's 120 fJ at 1.32 V. Both
 integration nodes swing from VSS to VDD in every decision, and each carries about
